@@ -1,0 +1,44 @@
+CELLS := inj_net sw_array int_caps ota bias
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= detect_fast
+
+.PHONY: all deps netlist rtl sim signoff test clean
+
+all: deps netlist rtl
+
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy
+	@touch $@
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# one bench at one corner
+sim: all
+	signoff sim signoff/skewdet.toml $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/skewdet.toml
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan, and
+who worked concrete cases through it. A second read of the plan added cases R1 to R4. Each row
+gives the failing case, its severity, the fix (or the reason there is none) and the run that
+covers it. Figures name the run that made them; a row whose run has not been made says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Tops tied to VCM_IN at transfer put 2C(VCM_IN - V_cm(t_s)) on each summing node. With four
+       mux drains on SUM_P against one on SUM_N, about 1 fF of imbalance gave up to 13 ps per
+       cycle; MIM mismatch gave 0.5 to 1.6 ps and let a live input through.
+     - serious
+     - Replica and reference tops are joined P to P and N to N, floating, so only the difference
+       of the two samples moves charge. REF carries three dummy XFR drains so both buses see four.
+     - zero_fast (no mismatch at tt: @ZERO_NOMINAL@); a development run with INJ moved and a 0.2%
+       cap offset: @DR1_DEV@
+   * - DR2
+     - Exchanging Cf_A and Cf_B switched different summing-node switches at each swap, about
+       22 aC at 1 sigma over a 4-cycle read (1.8 ps per cycle).
+     - serious
+     - Cf stays fixed. The polarity reverses at the integrator input (-,+,+,- for injection
+       +,-,+,-) and the read is R = X(N) - 2 X(N/2) + X(0).
+     - int_caps and ota with the sequencer's phases and no injection: @DR2_RUN@
+   * - DR3
+     - Later PHI_SH[k] edges inside the 80 ns transfer moved the sampling NMOS's channel charge
+       through B into the summing node.
+     - serious
+     - ISO between B and the sampling NMOS opens at t_s + 10 ns, after B is on the driven summing
+       node and before the next rising edge at t_s + 15 ns.
+     - detect_fast, SUM_P and SUM_N across the PHI_SH1 edges: @DR3_RUN@
+   * - DR4
+     - Extra gate load on PHI_SH[k] delayed it 5 to 14 ps against PHI_REF, so both +2 and -2 ps
+       read late.
+     - serious
+     - PHI_REF is one pulse per injection, driven through the same and2 and clock driver as
+       PHI_SH[k] with a dummy channel load. Skew is the difference of the turn-off crossings at
+       the two sampling gates.
+     - detect_fast and zero_fast print the measured skew of each read: @DR4_RUN@
+   * - DR5
+     - A late rst_n release or a dropped clock moved INJ by 5 ns out of the ramp; chan and fast
+       changing mid-read connected a stale cell.
+     - serious
+     - The counter is realigned to PHI_SH0 (the frame input) every frame; chan and fast are
+       latched at the start of a read frame, and a change aborts at the next cycle boundary into
+       reset and two warm-up cycles.
+     - seq_tb (not built yet); detect_fast with rst_n one clock later: @DR5_RUN@
+   * - DR6
+     - Node X swings about 1.2 V and a 123 um2 R_CM pair (0.26% mismatch) gave 0.19 to 0.52 mV of
+       differential disturbance at 1 sigma.
+     - serious
+     - Each R_CM is at least 2000 um2 of res_high_po, with C_S matched.
+     - disturb (dv_held_mv), 10 mismatch samples at each corner: @DR6_RUN@
+   * - DR7
+     - The cells leave VIN and come back with old top voltages, about 2% of an input step.
+     - serious
+     - TRK closes only during the cell's own track pulse. disturb reports the kick (cells active
+       against idle) beside the injection row.
+     - disturb (kick_mv): @DR7_RUN@. See R1.
+   * - DR8
+     - beta rises from 0.17 at transfer to about 0.45 at hold; 60 degrees at 0.17 became 41 at
+       0.45.
+     - serious
+     - The OTA is compensated for the hold beta; ota_loop reports the worse of the two.
+     - ota_loop: @DR8_RUN@
+   * - DR9
+     - At ff_125C_1v98 gm falls 19 to 25% and 0.1% settling took 89 to 95 ns.
+     - serious
+     - GBW at least 130 MHz in the fast setting.
+     - int_step at tt: @DR9_RUN@; the ff_125C_1v98 run comes with the corner work.
+   * - DR10
+     - At 70 dB the integrator leaks 0.16% per cycle and offset stops cancelling; a 0.25 ps budget
+       passes ten samples with only 63% probability.
+     - serious
+     - DC gain at least 80 dB at every corner, offset sigma at most 2 mV, zero-skew budget 0.18 ps
+       at 1 sigma.
+     - ota_loop prints the DC gain: @DR10_RUN@; zero_fast.
+   * - DR11
+     - Mismatch rows judged at typical only, and a plan of about 390 CPU-minutes.
+     - serious
+     - Both mismatch rows list the three corners; the 0 ps and +2 ps reads share one transient.
+     - signoff report lists three corners for zero_skew and disturbance; bench CPU times in the
+       CI log: @DR11_RUN@
+   * - DR12
+     - inv_16 into 60 fF gives 25 mV/ps at ss, not 40.
+     - minor
+     - Budget at 25 mV/ps with W L at least 6 um2; the edge rate is a clock requirement.
+     - zero_fast (corner work).
+   * - DR13
+     - 1 ohm in a cell's VIN or VCM_B path is 0.1 ps, which a C-only extraction can't see.
+     - minor
+     - Matched star routing and a resistance table in the layout notes.
+     - layout notes (layout not drawn yet).
+   * - DR14
+     - 1024 cycles at 0.1 mV/ps/cycle is 102 mV per ps, and finite gain forgets half of it.
+     - minor
+     - Long records are sums of reads with a reset between them; the model clips at the swing.
+     - model (not built yet).
+   * - DR15
+     - kT/C is 9.7 ps per cycle and the transfer adds as much; 256 reads give about 0.42 ps.
+     - minor
+     - The 0.3 ps stretch row needs S near 45 mV/ns.
+     - model.resolution_ps (not built yet).
+   * - DR16
+     - The mid-ramp common mode rings for about ten injections after power-up or a speed change.
+     - minor
+     - A speed change forces reset and two warm-up cycles; joined tops make the ringing harmless
+       for accuracy.
+     - seq_tb (not built yet); detect benches start each read with two warm-up cycles.
+   * - R1
+     - With a live tone the cell tops hold the inverse of the present input when TRK closes. 100 fF
+       per side moving up to 0.8 V differential on about 5.1 pF shifts the input by about 15 mV,
+       and it recovers only through R_CM, so the channel holds the error in one sample of eight.
+       The locked row compares injection on against off and does not see it.
+     - serious
+     - Still open. The fix needs the tops precharged to the present input before TRK closes (a
+       buffer), which changes the architecture and goes through review first. The project's own
+       row kick_held holds disturb.kick_mv to 0.4 mV and stays on the pending list until then.
+     - disturb (kick_mv): @R1_RUN@
+   * - R2
+     - Injection +,-,+,- with polarity -,+,+,- steps X by -,-,+,+, so after four cycles X is back
+       at X(0) and only the three-sample read shows a gain; the IP itself combines nothing.
+     - serious
+     - Still open. Polarity that follows every injection makes X(N) - X(0) grow, but then the OTA
+       offset and the polarity switches' charge add in every cycle (about 6.7 mV per cycle per mV
+       of offset), so it needs an auto-zeroed or chopped OTA. That is an architecture change and
+       goes through review before design. Until then the read strobes mark X(0), X(N/2) and X(N)
+       for the ADC, which combines them.
+     - detect_fast prints the three samples of each read.
+   * - R3
+     - JP and JN float between transfers and keep the last sample; with a tone that inverts every
+       cycle, joining moves the tops by about 36 mV, and a 0.2% P/N cap difference turns that into
+       1.2 ps per cycle. zero_fast had no tone.
+     - serious
+     - zero_fast now runs with the 21.875 MHz tone during its judged reads, so the zero_skew row
+       sees the case. Closing JOIN before tracking starts is the candidate fix.
+     - zero_fast with tone: @R3_RUN@
+   * - R4
+     - Nothing told the ADC's clock generator where to place PHI_REF for the latched channel; a
+       PHI_REF placed from chan after a mid-read change reads about 1500 ps of false skew.
+     - serious
+     - The sequencer drives ref_win, three main clocks centred on the clock that must carry
+       PHI_REF for the latched channel. The benches gate their reference strobe with it.
+     - detect_fast and zero_fast (PHI_REF passes the ref_win gate); seq_tb (not built yet).

@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= detect_fast
 
-.PHONY: all deps netlist rtl sim signoff test clean
+.PHONY: all deps schematics netlist rtl sim signoff test clean
 
 all: deps netlist rtl
 
@@ -17,6 +17,12 @@ build/.deps:
 	@touch $@
 
 netlist: $(NETLISTS)
+
+# the schematics are drawn by their generators and committed
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/gen/%.py cells/gen/xschem_writer.py
+	$(PYTHON) $< $@
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -4,16 +4,14 @@ detect_slow: whole detector, slow setting, reads at +2 ps and -2 ps
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 
-.param t_start = 100n
-.param t_frame = 2560n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch={t_start+t_frame+320n}
++ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=3290n
 
 .control
 save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
-tran 20p 5.4u
+tran 1n 5.95u
 let x = v(outp) - v(outn)
 let idd = -i(vdda)
 wrdata detect.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd

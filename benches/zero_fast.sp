@@ -13,7 +13,7 @@ xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
 
 .control
 save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
-tran 20p 2.2u
+tran 1n 2.2u
 let x = v(outp) - v(outn)
 let idd = -i(vdda)
 wrdata zero.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd

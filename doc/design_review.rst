@@ -22,22 +22,22 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - serious
      - Replica and reference tops are joined P to P and N to N, floating, so only the difference
        of the two samples moves charge. REF carries three dummy XFR drains so both buses see four.
-     - zero_fast (no mismatch at tt: @ZERO_NOMINAL@); a development run with INJ moved and a 0.2%
-       cap offset: @DR1_DEV@
+     - zero_fast (no mismatch at tt: at tt the 0 ps read came to 3.0 mV and the +2 ps read to 5.7 mV, a residue of 2.2 ps per cycle (`signoff sim signoff/skewdet.toml zero_fast --corner tt --samples 0`, reltol 1e-4), so the row is open); a development run with INJ moved and a 0.2%
+       cap offset: with INJ 0.3 ns earlier against t_s the residue was 3.2 ps, with INJ 0.3 ns later 0.37 ps (`signoff sim benches/dev/review.toml dr1_early` and `dr1_late` at tt, reltol 1e-5, chgtol 1e-15, run before the channel model was made bottom-plate sampled)
    * - DR2
      - Exchanging Cf_A and Cf_B switched different summing-node switches at each swap, about
        22 aC at 1 sigma over a 4-cycle read (1.8 ps per cycle).
      - serious
      - Cf stays fixed. The polarity reverses at the integrator input (-,+,+,- for injection
        +,-,+,-) and the read is R = X(N) - 2 X(N/2) + X(0).
-     - int_caps and ota with the sequencer's phases and no injection: @DR2_RUN@
+     - int_caps and ota with the sequencer's phases and no injection: the two reads with INJ held low came to 22.5 aC and 37.2 aC of charge per side (`signoff sim benches/dev/review.toml dr2_no_injection --corner tt`, same conditions as DR1); 10 mismatch samples not run yet
    * - DR3
      - Later PHI_SH[k] edges inside the 80 ns transfer moved the sampling NMOS's channel charge
        through B into the summing node.
      - serious
      - ISO between B and the sampling NMOS opens at t_s + 10 ns, after B is on the driven summing
        node and before the next rising edge at t_s + 15 ns.
-     - detect_fast, SUM_P and SUM_N across the PHI_SH1 edges: @DR3_RUN@
+     - detect_fast, SUM_P and SUM_N across the PHI_SH1 edges: in a development run at tt (reltol 1e-4, internal nodes saved, not kept as a bench) the worst step of SUM_P - SUM_N across the four PHI_SH1 rising edges of a transfer was 43 uV at 1.5 ns after the edge, with ISO open at t_s + 10 ns
    * - DR4
      - Extra gate load on PHI_SH[k] delayed it 5 to 14 ps against PHI_REF, so both +2 and -2 ps
        read late.
@@ -45,7 +45,7 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - PHI_REF is one pulse per injection, driven through the same and2 and clock driver as
        PHI_SH[k] with a dummy channel load. Skew is the difference of the turn-off crossings at
        the two sampling gates.
-     - detect_fast and zero_fast print the measured skew of each read: @DR4_RUN@
+     - detect_fast and zero_fast print the measured skew of each read: at 0 ps without mismatch the two gate crossings differed by 0.003 ps at tt (zero_fast, reltol 1e-4), under 0.05 ps
    * - DR5
      - A late rst_n release or a dropped clock moved INJ by 5 ns out of the ramp; chan and fast
        changing mid-read connected a stale cell.
@@ -53,43 +53,43 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - The counter is realigned to PHI_SH0 (the frame input) every frame; chan and fast are
        latched at the start of a read frame, and a change aborts at the next cycle boundary into
        reset and two warm-up cycles.
-     - seq_tb (not built yet); detect_fast with rst_n one clock later: @DR5_RUN@
+     - seq_tb (not built yet); detect_fast with rst_n one clock later: with rst_n released at 25 ns instead of 20 ns the reads kept the same cycle timing and came to -1.12 mV at +1.93 ps and 0.58 mV at -1.99 ps (`signoff sim benches/dev/review.toml dr5_late_release --corner tt`, before the channel change), the same sequence as the plain run; seq_tb covers the four reset phases
    * - DR6
      - Node X swings about 1.2 V and a 123 um2 R_CM pair (0.26% mismatch) gave 0.19 to 0.52 mV of
        differential disturbance at 1 sigma.
      - serious
      - Each R_CM is at least 2000 um2 of res_high_po, with C_S matched.
-     - disturb (dv_held_mv), 10 mismatch samples at each corner: @DR6_RUN@
+     - disturb (dv_held_mv), 10 mismatch samples at each corner: 16.7 mV at tt without mismatch, with V(X) from -0.23 to 1.95 V and VINP - VINN from -0.30 to 0.31 V (`signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`, before the channel change); the row is open and the cause is the channel switch's bandwidth, see the failure notes
    * - DR7
      - The cells leave VIN and come back with old top voltages, about 2% of an input step.
      - serious
      - TRK closes only during the cell's own track pulse. disturb reports the kick (cells active
        against idle) beside the injection row.
-     - disturb (kick_mv): @DR7_RUN@. See R1.
+     - disturb (kick_mv): kick_mv = 6.1 at tt (`signoff sim signoff/skewdet.toml kick --corner tt`, before the channel change). See R1.
    * - DR8
      - beta rises from 0.17 at transfer to about 0.45 at hold; 60 degrees at 0.17 became 41 at
        0.45.
      - serious
      - The OTA is compensated for the hold beta; ota_loop reports the worse of the two.
-     - ota_loop: @DR8_RUN@
+     - ota_loop: at tt pm_fast_deg 78.2, pm_slow_deg 76.5, pm_cm_fast_deg 64.1, pm_cm_slow_deg 77.2, each the worse of beta 0.17 and 0.45; at ff_125C_1v98 77.1, 75.5, 63.3, 70.7; at ss_n40C_1v62 the fast OTA has no gain and the bench gives no figure (`signoff sim signoff/skewdet.toml ota_loop --corner C`)
    * - DR9
      - At ff_125C_1v98 gm falls 19 to 25% and 0.1% settling took 89 to 95 ns.
      - serious
      - GBW at least 130 MHz in the fast setting.
-     - int_step at tt: @DR9_RUN@; the ff_125C_1v98 run comes with the corner work.
+     - int_step at tt: settle_ns = 43.5 at tt and 46.8 at ff_125C_1v98, 290 at ss_n40C_1v62 (`signoff sim signoff/skewdet.toml int_step --corner C`); the ff_125C_1v98 run comes with the corner work.
    * - DR10
      - At 70 dB the integrator leaks 0.16% per cycle and offset stops cancelling; a 0.25 ps budget
        passes ten samples with only 63% probability.
      - serious
      - DC gain at least 80 dB at every corner, offset sigma at most 2 mV, zero-skew budget 0.18 ps
        at 1 sigma.
-     - ota_loop prints the DC gain: @DR10_RUN@; zero_fast.
+     - ota_loop prints the DC gain: 81.1 dB fast and 80.9 dB slow at tt, 79.2 dB at ff_125C_1v98 (ota_loop as above); zero_fast.
    * - DR11
      - Mismatch rows judged at typical only, and a plan of about 390 CPU-minutes.
      - serious
      - Both mismatch rows list the three corners; the 0 ps and +2 ps reads share one transient.
      - signoff report lists three corners for zero_skew and disturbance; bench CPU times in the
-       CI log: @DR11_RUN@
+       CI log: see the CI log of the whole sign-off run
    * - DR12
      - inv_16 into 60 fF gives 25 mV/ps at ss, not 40.
      - minor
@@ -125,7 +125,7 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - Still open. The fix needs the tops precharged to the present input before TRK closes (a
        buffer), which changes the architecture and goes through review first. The project's own
        row kick_held holds disturb.kick_mv to 0.4 mV and stays on the pending list until then.
-     - disturb (kick_mv): @R1_RUN@
+     - disturb (kick_mv): kick_mv = 6.1 at tt, as for DR7
    * - R2
      - Injection +,-,+,- with polarity -,+,+,- steps X by -,-,+,+, so after four cycles X is back
        at X(0) and only the three-sample read shows a gain; the IP itself combines nothing.
@@ -143,7 +143,7 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - serious
      - zero_fast now runs with the 21.875 MHz tone during its judged reads, so the zero_skew row
        sees the case. Closing JOIN before tracking starts is the candidate fix.
-     - zero_fast with tone: @R3_RUN@
+     - zero_fast with tone: residue as for DR1 above
    * - R4
      - Nothing told the ADC's clock generator where to place PHI_REF for the latched channel; a
        PHI_REF placed from chan after a mid-read change reads about 1500 ps of false skew.

@@ -29,6 +29,8 @@ module sequencer (
 );
 
   // Slot map: PHI_SH[k] is high in slot SAMPLE_BASE + k and t_s is the end of that slot.
+  // The READ of a cycle falls in slot READ_BASE + k of the next one, and we raise RST for a new
+  // frame only at slot 9, after any READ still due from the frame before (slot 7 at the latest).
   localparam logic [6:0] SAMPLE_BASE = 7'd8;
   localparam logic [6:0] READ_BASE = 7'd4;
   localparam logic [6:0] RESET_ON_SLOT = 7'd9;
@@ -94,13 +96,13 @@ module sequencer (
   logic [6:0] count_realigned;
   logic [2:0] last_index, half_index;
 
-  assign slip       = frame_seen && (count[1:0] != 2'b01);
+  assign slip            = frame_seen && (count[1:0] != 2'b01);
   assign count_realigned = {count[6:2], 2'b10};
-  assign boundary   = (count[4:0] == 5'h1f) && (fast_l || (count[6:5] == 2'b11));
-  assign last_index = fast_l ? LAST_FAST : LAST_SLOW;
-  assign half_index = fast_l ? 3'd3 : 3'd2;
-  assign last_cycle = (cycle == last_index);
-  assign read_cycle = active && ((cycle == 3'd1) || (cycle == half_index) || last_cycle);
+  assign boundary        = (count[4:0] == 5'h1f) && (fast_l || (count[6:5] == 2'b11));
+  assign last_index      = fast_l ? LAST_FAST : LAST_SLOW;
+  assign half_index      = fast_l ? 3'd3 : 3'd2;
+  assign last_cycle      = (cycle == last_index);
+  assign read_cycle      = active && ((cycle == 3'd1) || (cycle == half_index) || last_cycle);
 
   always_comb begin
     count_next     = count + 7'd1;

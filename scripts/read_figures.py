@@ -8,6 +8,9 @@ import numpy as np
 
 COLUMNS = ("x", "read", "en", "phi_channel", "phi_ref", "idd")
 
+# feedback capacitor of each side, for the read expressed as charge
+FEEDBACK_F = 30e-15
+
 
 class DataError(Exception):
     pass
@@ -95,7 +98,15 @@ def gain_of(first, second, cycles):
     return (first["read"] - second["read"]) * 1e3 / (cycles * delta_skew * 1e12)
 
 
+def residue_charge(records):
+    """With no injection every read is error alone; each side's Cf carries half of X."""
+    return {f"read_{name}_ac": record["read"] * FEEDBACK_F / 2 * 1e18
+            for name, record in zip("abcdefgh", records)}
+
+
 def figures(records, bench, cycles):
+    if bench == "no_injection":
+        return residue_charge(records)
     if len(records) != 2:
         raise DataError(f"{bench} needs exactly two reads, found {len(records)}")
     first, second = records
@@ -128,7 +139,7 @@ def figures(records, bench, cycles):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("detect_fast", "detect_slow", "zero_fast"))
+    parser.add_argument("bench", choices=("detect_fast", "detect_slow", "zero_fast", "no_injection"))
     parser.add_argument("data")
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--vdd", type=float, required=True)

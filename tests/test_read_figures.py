@@ -135,3 +135,12 @@ def test_missing_strobe_fails(tmp_path):
     np.savetxt(path, data)
     with pytest.raises(read_figures.DataError):
         run(path)
+
+
+def test_no_injection_read_as_charge(tmp_path):
+    # 1 mV of read is 15 aC on each 30 fF feedback cap
+    path = tmp_path / "run.dat"
+    write_run(path, [0.0, 0.0], gain=0.1, offset_mv=0.25, repeat_mv=2.0)
+    result = run(path, bench="no_injection")
+    assert result["read_a_ac"] == pytest.approx(15.0, rel=0.02)
+    assert result["read_b_ac"] == pytest.approx(15.0, rel=0.02)

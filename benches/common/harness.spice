@@ -1,10 +1,11 @@
 * whole detector around skewdet: input, clocks, channel loads and the sequencer
 * Channel 1 is under test. The reference strobe is a copy of PHI_SH1's source moved earlier by
 * the skew, switched from skew_a to skew_b at t_switch (between two read frames), and passes the
-* sequencer's REF_WIN gate the way the ADC's clock generator would.
+* sequencer's REF_WIN gate the way the ADC's clock generator would. shift moves every strobe
+* against CLK_MAIN, and so against INJ; inject = 0 holds INJ low; t_release is the rst_n release.
 
 .subckt whole_circuit OUTP OUTN READ EN_CH PHI_CH PHI_REF VDDA VDDD
-+ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1u
++ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1u shift=0 inject=1 t_release=20n
 
 * input tone through 50 ohm, AC-coupled inside the IP
 vsrc_p src_p 0 sin(0 {tone} 21.875meg)
@@ -16,13 +17,15 @@ rcm vcm_src vcm_in 100
 iref VDDA iref 10u
 
 * main clock and channel clocks, edges 50 ps at the source
+* The reference trains carry one pulse a fast cycle, in the slot where the sequencer puts channel 1's
+* t_s (55 ns + n 160 ns); a train that missed REF_WIN would leave the read without a reference edge.
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
-vsh0 sh0_src 0 pulse(0 {vdd} 10n 50p 50p 4.95n 20n)
-vsh1 sh1_src 0 pulse(0 {vdd} 15n 50p 50p 4.95n 20n)
-vsh2 sh2_src 0 pulse(0 {vdd} 20n 50p 50p 4.95n 20n)
-vsh3 sh3_src 0 pulse(0 {vdd} 25n 50p 50p 4.95n 20n)
-vref_a ref_a 0 pulse(0 {vdd} {15n-skew_a} 50p 50p 4.95n 20n)
-vref_b ref_b 0 pulse(0 {vdd} {15n-skew_b} 50p 50p 4.95n 20n)
+vsh0 sh0_src 0 pulse(0 {vdd} {10n+shift} 50p 50p 4.95n 20n)
+vsh1 sh1_src 0 pulse(0 {vdd} {15n+shift} 50p 50p 4.95n 20n)
+vsh2 sh2_src 0 pulse(0 {vdd} {20n+shift} 50p 50p 4.95n 20n)
+vsh3 sh3_src 0 pulse(0 {vdd} {25n+shift} 50p 50p 4.95n 20n)
+vref_a ref_a 0 pulse(0 {vdd} {55n+shift-skew_a} 50p 50p 4.95n 160n)
+vref_b ref_b 0 pulse(0 {vdd} {55n+shift-skew_b} 50p 50p 4.95n 160n)
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 
@@ -38,18 +41,20 @@ xd2 sh2_src phi_sh2 VDDD 0 clock_driver_light
 xd3 sh3_src phi_sh3 VDDD 0 clock_driver_light
 
 * four channels and the reference's dummy channel
-xch0 vinp vinn phi_sh0 0 channel_load
-xch1 vinp vinn PHI_CH 0 channel_load
-xch2 vinp vinn phi_sh2 0 channel_load
-xch3 vinp vinn phi_sh3 0 channel_load
-xchr vcm_in vcm_in PHI_REF 0 channel_load
+xch0 vinp vinn phi_sh0 VDDD 0 channel_load
+xch1 vinp vinn PHI_CH VDDD 0 channel_load
+xch2 vinp vinn phi_sh2 VDDD 0 channel_load
+xch3 vinp vinn phi_sh3 VDDD 0 channel_load
+xchr vcm_in vcm_in PHI_REF VDDD 0 channel_load
 
 * sequencer: channel 1, run from 20 ns
-vrstn rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
-xseq clk rst_n VDDD fast_net VDDD 0 phi_sh0 inj en0 EN_CH en2 en3 en4
+vrstn rst_n 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+xseq clk rst_n VDDD fast_net VDDD 0 phi_sh0 inj_seq en0 EN_CH en2 en3 en4
 + iso0 iso1 iso2 iso3 iso4 join0 join1 join2 join3 join4 xfr0 xfr1 xfr2 xfr3 xfr4
 + pol rst READ ref_win fast_latched VDDD 0 sequencer_cosim
 vfast fast_net 0 {fast*vdd}
+vinject inject_en 0 {inject*vdd}
+xgi inj_seq inject_en 0 0 VDDD VDDD inj sky130_fd_sc_hd__and2_1
 
 xdut inp inn vinp vinn vcm_in iref phi_sh0 PHI_CH phi_sh2 phi_sh3 PHI_REF
 + inj en0 EN_CH en2 en3 en4 iso0 iso1 iso2 iso3 iso4 join0 join1 join2 join3 join4

@@ -56,7 +56,7 @@ cw_ref_win ref_win 0 10f
 .control
 save v(vddd) v(phi_sh1) v(inj) v(en1) v(en4) v(iso1) v(iso4) v(join1) v(join4)
 + v(xfr1) v(xfr4) v(pol) v(rst) v(read) v(ref_win)
-tran 20p 2u
+tran 1n 2u
 
 let half = mean(v(vddd)) / 2
 

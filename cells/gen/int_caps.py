@@ -1,0 +1,37 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_writer import GridSheet  # noqa: E402
+s = GridSheet("cells/gen/int_caps.py")
+for k, n in (("iopin", "REP"), ("iopin", "REF"), ("iopin", "SUM_P"), ("iopin", "SUM_N"), ("iopin", "OUTP"), ("iopin", "OUTN"),
+             ("ipin", "POL"), ("ipin", "RST"), ("iopin", "VCM_B"), ("iopin", "VOCM"), ("iopin", "VDDA"), ("iopin", "VSSA")):
+    s.port(k, n)
+s.heading("gate inverters")
+s.dev("pfet", "MIV1", ["POLB", "POL", "VDDA", "VDDA"], "", W=1, L=0.15)
+s.dev("nfet", "MIV2", ["POLB", "POL", "VSSA", "VSSA"], "", W=0.5, L=0.15)
+s.dev("pfet", "MIV3", ["RSTB", "RST", "VDDA", "VDDA"], "", W=1, L=0.15)
+s.dev("nfet", "MIV4", ["RSTB", "RST", "VSSA", "VSSA"], "", W=0.5, L=0.15)
+s.heading("polarity switches")
+s.text(300, 0, "Each summing node sees one POL and one POLB switch of the same size, so their channel charges cancel and the two sides match.", 0.3)
+s.dev("nfet", "MS1", ["REP", "POL", "SUM_P", "VSSA"], "about 1.5 k at 0.45 V, 0.15 ns with 100 fF", W=1, L=0.15)
+s.dev("nfet", "MS2", ["REF", "POL", "SUM_N", "VSSA"], "", W=1, L=0.15)
+s.dev("nfet", "MS3", ["REP", "POLB", "SUM_N", "VSSA"], "", W=1, L=0.15)
+s.dev("nfet", "MS4", ["REF", "POLB", "SUM_P", "VSSA"], "", W=1, L=0.15)
+s.heading("feedback caps")
+s.dev("mim", "CFP", ["SUM_P", "OUTP"], "30 fF", W=3.73, L=3.73)
+s.dev("mim", "CFN", ["SUM_N", "OUTN"], "", W=3.73, L=3.73)
+s.heading("summing-plate reset")
+s.dev("nfet", "MR1", ["SUM_P", "RST", "VCM_B", "VSSA"], "", W=1, L=0.15)
+s.dev("nfet", "MR2", ["SUM_N", "RST", "VCM_B", "VSSA"], "", W=1, L=0.15)
+s.dev("nfet", "MD1", ["SUM_P", "RSTB", "SUM_P", "VSSA"], "half-size dummy takes the reset charge", W=0.5, L=0.15)
+s.dev("nfet", "MD2", ["SUM_N", "RSTB", "SUM_N", "VSSA"], "", W=0.5, L=0.15)
+s.heading("output-plate reset")
+s.text(300, 1040, "The strong gate shorts OUTP to OUTN, so the OTA is not fought in common mode. The weak ties to VOCM (about 100 k) only hold Cf while the OTA is off, and can't drag the divider.", 0.3)
+s.dev("nfet", "MR7", ["OUTP", "RST", "OUTN", "VSSA"], "differential short, about 1.5 k", W=2, L=0.15)
+s.dev("pfet", "MR8", ["OUTN", "RSTB", "OUTP", "VDDA"], "", W=4, L=0.15)
+s.dev("nfet", "MR3", ["OUTP", "RST", "VOCM", "VSSA"], "weak tie, about 100 k at 0.9 V", W=0.42, L=6)
+s.dev("pfet", "MR4", ["OUTP", "RSTB", "VOCM", "VDDA"], "", W=0.42, L=6)
+s.dev("nfet", "MR5", ["OUTN", "RST", "VOCM", "VSSA"], "", W=0.42, L=6)
+s.dev("pfet", "MR6", ["OUTN", "RSTB", "VOCM", "VDDA"], "", W=0.42, L=6)
+s.write(sys.argv[1])

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_writer import GridSheet  # noqa: E402
+P = dict(win=30, lin=0.5, wdrv=20, ldrv=1, cc=8, rzl=2, wsen=4, lsen=0.5)
+s = GridSheet("cells/gen/ota.py")
+for k, n in (("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VOCM"), ("ipin", "FAST"),
+             ("ipin", "PB"), ("ipin", "NB"), ("iopin", "VDDA"), ("iopin", "VSSA")):
+    s.port(k, n)
+
+s.heading("speed select")
+s.dev("pfet", "MFI1", ["FASTB", "FAST", "VDDA", "VDDA"], "inverter", W=1, L=0.15)
+s.dev("nfet", "MFI2", ["FASTB", "FAST", "VSSA", "VSSA"], "", W=0.5, L=0.15)
+s.dev("nfet", "MGP1", ["PB", "FAST", "PBF", "VSSA"], "PB to the fast legs", W=1, L=0.15)
+s.dev("pfet", "MGP2", ["PB", "FASTB", "PBF", "VDDA"], "", W=1, L=0.15)
+s.dev("pfet", "MGP3", ["VDDA", "FAST", "PBF", "VDDA"], "fast legs off in slow", W=0.5, L=0.15)
+s.dev("nfet", "MGN1", ["NB", "FAST", "NBF", "VSSA"], "NB to the fast legs", W=1, L=0.15)
+s.dev("pfet", "MGN2", ["NB", "FASTB", "NBF", "VDDA"], "", W=1, L=0.15)
+s.dev("nfet", "MGN3", ["NBF", "FASTB", "VSSA", "VSSA"], "fast legs off in slow", W=0.5, L=0.15)
+
+s.heading("input stage")
+s.dev("pfet", "MT1", ["TAIL", "PB", "VDDA", "VDDA"], "tail 5 uA, 1:1 with the PB diode", W=5, L=1)
+s.dev("pfet", "MT2", ["TAIL", "PBF", "VDDA", "VDDA"], "fast leg 15 uA", W=15, L=1)
+s.dev("pfet", "MIP", ["FP", "INP", "TAIL", "TAIL"], "weak inversion for gm/Id, body on source for headroom at 0.45 V", W=P["win"], L=P["lin"])
+s.dev("pfet", "MIN", ["FN", "INN", "TAIL", "TAIL"], "", W=P["win"], L=P["lin"])
+s.dev("nfet", "MLP1", ["FP", "NB", "VSSA", "VSSA"], "fixed load 1.9 uA, long for gain", W=1.5, L=2)
+s.dev("nfet", "MLP2", ["FP", "NBF", "VSSA", "VSSA"], "fast leg 5.6 uA", W=4.5, L=2)
+s.dev("nfet", "MLP3", ["FP", "CMC", "VSSA", "VSSA"], "CM-controlled quarter, short to keep the CMC pole high", W=1, L=1)
+s.dev("nfet", "MLN1", ["FN", "NB", "VSSA", "VSSA"], "", W=1.5, L=2)
+s.dev("nfet", "MLN2", ["FN", "NBF", "VSSA", "VSSA"], "", W=4.5, L=2)
+s.dev("nfet", "MLN3", ["FN", "CMC", "VSSA", "VSSA"], "", W=1, L=1)
+
+s.heading("output stage")
+s.dev("nfet", "MDP", ["OUTP", "FP", "VSSA", "VSSA"], "driver 40 uA fast, L = 1 for gain", W=P["wdrv"], L=P["ldrv"])
+s.dev("nfet", "MDN", ["OUTN", "FN", "VSSA", "VSSA"], "", W=P["wdrv"], L=P["ldrv"])
+s.dev("pfet", "MOP1", ["OUTP", "PB", "VDDA", "VDDA"], "load 10 uA", W=10, L=1)
+s.dev("pfet", "MOP2", ["OUTP", "PBF", "VDDA", "VDDA"], "fast leg 30 uA", W=30, L=1)
+s.dev("pfet", "MON1", ["OUTN", "PB", "VDDA", "VDDA"], "", W=10, L=1)
+s.dev("pfet", "MON2", ["OUTN", "PBF", "VDDA", "VDDA"], "", W=30, L=1)
+
+s.heading("Miller compensation")
+s.dev("res", "RZP", ["FP", "ZP", "VSSA"], "nulling, about 1/gm of the fast driver", W=0.35, L=P["rzl"])
+s.dev("mim", "CCP", ["ZP", "OUTP"], "Miller cap 130 fF, bottom plate on the output", W=P["cc"], L=P["cc"])
+s.dev("res", "RZN", ["FN", "ZN", "VSSA"], "", W=0.35, L=P["rzl"])
+s.dev("mim", "CCN", ["ZN", "OUTN"], "", W=P["cc"], L=P["cc"])
+
+s.heading("common-mode feedback")
+s.dev("nfet", "MSP", ["CX", "OUTP", "CS1", "VSSA"], "sense pairs in weak inversion for headroom at VOCM", W=P["wsen"], L=P["lsen"])
+s.dev("nfet", "MRP", ["CY", "VOCM", "CS1", "VSSA"], "", W=P["wsen"], L=P["lsen"])
+s.dev("nfet", "MSN", ["CX", "OUTN", "CS2", "VSSA"], "", W=P["wsen"], L=P["lsen"])
+s.dev("nfet", "MRN", ["CY", "VOCM", "CS2", "VSSA"], "", W=P["wsen"], L=P["lsen"])
+s.dev("nfet", "MC1", ["CS1", "NB", "VSSA", "VSSA"], "tail 0.6 uA", W=0.5, L=2)
+s.dev("nfet", "MC2", ["CS1", "NBF", "VSSA", "VSSA"], "fast leg 1.9 uA", W=1.5, L=2)
+s.dev("nfet", "MC3", ["CS2", "NB", "VSSA", "VSSA"], "", W=0.5, L=2)
+s.dev("nfet", "MC4", ["CS2", "NBF", "VSSA", "VSSA"], "", W=1.5, L=2)
+s.dev("pfet", "MCX", ["CX", "CX", "VDDA", "VDDA"], "small diodes keep the CX and CY poles near 250 MHz", W=1, L=0.5)
+s.dev("pfet", "MCY", ["CY", "CY", "VDDA", "VDDA"], "", W=1, L=0.5)
+s.dev("pfet", "MCM", ["CMC", "CY", "VDDA", "VDDA"], "1:1 copy to CMC", W=1, L=0.5)
+s.dev("nfet", "MCD", ["CMC", "CMC", "VSSA", "VSSA"], "1:1 to MLP3 and MLN3", W=1, L=1)
+s.write(sys.argv[1])

@@ -80,7 +80,26 @@ latched channel.
 
 ## Results
 
-@RESULTS@
+The first cut is tuned at the typical corner and judged on the schematic with estimated wire loads;
+nothing is drawn yet. The figures below come from `signoff sim signoff/skewdet.toml BENCH --corner C`
+runs on 2026-12-19 at the tolerances in `signoff/skewdet.toml` (reltol 1e-4), without mismatch.
+
+| Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|---|
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.158 | not run | not run |
+| detect_fast.sign_ok | 1 | 0 (both reads positive, 5.7 and 3.2 mV) | not run | not run |
+| detect_fast.idd_ua | at most 400 at tt | 151 | | |
+| zero_fast.residue_ps | at most 0.5 | 2.2 | not run | not run |
+| disturb.dv_held_mv | at most 0.4 | 16.7 (earlier channel model) | not run | not run |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 78.2 / 76.5 | no figure (fast OTA dead) | 77.1 / 75.5 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 64.1 / 77.2 | no figure | 63.3 / 70.7 |
+| int_step.settle_ns | at most 80 | 43.5 | 290 | 46.8 |
+| startup.settle_us | at most 2 | 0.98 | no figure | not run |
+| seq_tb.failures / checks | 0 / at least 100 | 0 / 3071 (Icarus, no corner) | | |
+| seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
+
+CI's whole `signoff run` adds the corners and the mismatch samples; its report is in
+`build/signoff/skewdet/report.json`.
 
 Every unmet row, and every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.
@@ -112,11 +131,16 @@ make test     # the project's own tests
 | `benches/detect_fast.sp` | gain, sign_ok, idd_ua, residue_tone_ps (whole circuit, fast, +2 and -2 ps with a 21.875 MHz tone) |
 | `benches/detect_slow.sp` | gain, sign_ok, idd_ua (whole circuit, slow, +2 and -2 ps) |
 | `benches/zero_fast.sp` | residue_ps (whole circuit, fast, 0 and +2 ps with the tone, 10 mismatch samples) |
-| `benches/disturb.sp` | dv_held_mv (injection on against off), kick_mv (cells active against idle) |
+| `benches/disturb.sp` | dv_held_mv (a channel's held samples, injection on against off) |
+| `benches/kick.sp` | kick_mv (the same samples with the cells tracking against idle) |
 | `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds |
 | `benches/int_step.sp` | settle_ns, 0.1% settling of an integrator step, fast |
 | `benches/startup.sp` | settle_us after a supply ramp |
+| `scripts/seq_sim.py tb`, `reset` | the sequencer's self-checking bench and reset test in Icarus |
 
 `scripts/read_figures.py` turns the whole-circuit waveforms into gain, sign and residue; its tests
-are in `tests/`. Design failures met on the way are in `doc/failures/`, the review table is
+are in `tests/`. The schematics are drawn by the scripts in `cells/gen/` (`make schematics`), and a
+test checks that the committed ones match them. The decks in `benches/dev/` are development runs
+behind the review table, run with `signoff sim benches/dev/review.toml BENCH --corner tt`; they are
+not part of sign-off. Design failures met on the way are in `doc/failures/`, the review table is
 `doc/design_review.rst`.

@@ -14,7 +14,7 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - DR1
      - Tops tied to VCM_IN at transfer put 2C(VCM_IN - V_cm(t_s)) on each summing node. With four
        mux drains on SUM_P against one on SUM_N, about 1 fF of imbalance gave up to 13 ps per
@@ -89,7 +89,7 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - serious
      - Both mismatch rows list the three corners; the 0 ps and +2 ps reads share one transient.
      - signoff report lists three corners for zero_skew and disturbance; bench CPU times in the
-       CI log: see the CI log of the whole sign-off run
+       CI log: the whole `.ci/run` on 8 cores took 58.8 minutes and 451 CPU-minutes on 2026-12-19; one whole-circuit fast read pair costs about 8 to 10 CPU-minutes at reltol 1e-4, so CI is near the 60-minute aim and above the plan's 45
    * - DR12
      - inv_16 into 60 fF gives 25 mV/ps at ss, not 40.
      - minor

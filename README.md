@@ -91,8 +91,8 @@ runs on 2026-12-19 at the tolerances in `signoff/skewdet.toml` (reltol 1e-4), wi
 | detect_fast.idd_ua | at most 400 at tt | 151 | | |
 | detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 8.45 (not credible) | 2.65 | 26.6 |
 | detect_slow.idd_ua | at most 130 (stretch) | 66.6 | | |
-| zero_fast.residue_ps | at most 0.5 | 2.2 | not run | not run |
-| disturb.dv_held_mv | at most 0.4 | 43.2 | not run | not run |
+| zero_fast.residue_ps | at most 0.5 | 2.2 (no mismatch) | | |
+| disturb.dv_held_mv | at most 0.4 | 43.2 (no mismatch) | | |
 | kick.kick_mv | at most 0.4 (the project's own row) | 6.0 | | |
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 78.2 / 76.5 | no figure (fast OTA dead) | 77.1 / 75.5 |
 | ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 64.1 / 77.2 | no figure | 63.3 / 70.7 |
@@ -105,6 +105,11 @@ The gain rows pass at every corner, but both fast reads of a run come out with t
 so these figures do not show a working detector yet, and the slow reads are tens of mV where
 about 0.4 mV is expected. The OTA rows at ss_n40C_1v62 wait for the corner redesign. CI's whole `signoff run` adds the mismatch samples;
 its report is in `build/signoff/skewdet/report.json`.
+
+The whole `.ci/run` on a clean clone on 2026-12-19 (8 cores) ended SIGNOFF OPEN after 58.8 minutes
+(451 CPU-minutes, nearly all of them in the spec check). With ten mismatch samples at each corner it gave a
+worst zero_fast.residue_ps of 19.8 (ss_n40C_1v62) and a worst disturb.dv_held_mv of 163
+(ss_n40C_1v62), and the same single-run figures as the table above.
 
 Every unmet row, and every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.

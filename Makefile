@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= detect_fast
 
-.PHONY: all deps schematics netlist rtl sim signoff test clean
+.PHONY: all deps netlist rtl sim signoff test clean
 
 all: deps netlist rtl
 
@@ -18,17 +18,16 @@ build/.deps:
 
 netlist: $(NETLISTS)
 
-# the schematics are drawn by their generators and committed
-schematics: $(CELLS:%=cells/%.sch)
-
-cells/%.sch: cells/gen/%.py cells/gen/xschem_writer.py
-	$(PYTHON) $< $@
+# sw_array places five copies of sw_cell, found through the library path
+build/netlist/sw_array.spice: cells/sw_cell.sch cells/sw_cell.sym
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
+	@! grep -q 'IS MISSING' $@
 
 rtl: build/rtl/sequencer.vvp
 

@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 2020 670 0 0 {name=l99 lab=DJN}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l100 lab=VSSA}
 
 T {copies of the three idle replicas' tap switches on CMT_R, loading CMT_F alike} 0 780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MTD1P W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MTD1P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l102 lab=VSSA}
 C {devices/lab_pin.sym} 20 910 0 0 {name=l103 lab=VSSA}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l104 lab=VSSA}
 T {drawn as M1P of a cell, gate held off} 50 910 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MTD1N W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MTD1N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 420 850 0 0 {name=l105 lab=CMT_F}
 C {devices/lab_pin.sym} 380 880 0 0 {name=l106 lab=VSSA}
 C {devices/lab_pin.sym} 420 910 0 0 {name=l107 lab=VSSA}
 C {devices/lab_pin.sym} 420 880 0 0 {name=l108 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 880 0 0 {name=MTD2P W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 880 0 0 {name=MTD2P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 820 850 0 0 {name=l109 lab=CMT_F}
 C {devices/lab_pin.sym} 780 880 0 0 {name=l110 lab=VSSA}
 C {devices/lab_pin.sym} 820 910 0 0 {name=l111 lab=VSSA}
 C {devices/lab_pin.sym} 820 880 0 0 {name=l112 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MTD2N W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MTD2N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1220 850 0 0 {name=l113 lab=CMT_F}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=l114 lab=VSSA}
 C {devices/lab_pin.sym} 1220 910 0 0 {name=l115 lab=VSSA}
 C {devices/lab_pin.sym} 1220 880 0 0 {name=l116 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MTD3P W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MTD3P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1620 850 0 0 {name=l117 lab=CMT_F}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l118 lab=VSSA}
 C {devices/lab_pin.sym} 1620 910 0 0 {name=l119 lab=VSSA}
 C {devices/lab_pin.sym} 1620 880 0 0 {name=l120 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 880 0 0 {name=MTD3N W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 880 0 0 {name=MTD3N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -26,7 +26,7 @@ T {50 fF, a tenth of the channel} 50 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CN model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 lab=TN}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l4 lab=B}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RCK W=0.35 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RCK W=0.69 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l5 lab=CK}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l6 lab=CKD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=VSSA}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l38 lab=VSSA}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l39 lab=VSSA}
 
 T {track switches, tap side on EN, top side on the cell's own clock} 0 520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1P W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l40 lab=TAP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l41 lab=EN}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l42 lab=MP}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l43 lab=VSSA}
-T {pair under 200 ohm: tracking time constant about 10 ps} 50 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M2P W=8 L=0.15 nf=2 mult=1
+T {tracking lag 17 ps at tt; wider adds charge on the tops} 50 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M2P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l44 lab=MP}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l45 lab=CKD}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l46 lab=TP}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l47 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M2DP W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M2DP W=8 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l49 lab=CKB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l50 lab=TP}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l51 lab=VSSA}
 T {half-size dummy on the top} 850 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M1N W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M1N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l52 lab=TAP}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l53 lab=EN}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l54 lab=MN}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l55 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M2N W=8 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M2N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 420 770 0 0 {name=l56 lab=MN}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l57 lab=CKD}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l58 lab=TN}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l59 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M2DN W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M2DN W=8 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -1,11 +1,12 @@
 // Cycle sequencer of the skew detector.
 //
-// A slot counter runs on CLK_MAIN and is kept in step with the ADC by the frame input (PHI_SH[0]),
-// so channel k's sampling slot is always the one with count mod 4 == k. Each cycle (32 slots fast,
-// 128 slow) places the injection, the cell phases, the polarity and the read strobe around that slot,
-// and a read frame is two warm-up cycles under reset followed by N read cycles (4 fast, 2 slow).
-// chan and fast are latched when a frame starts, and a change of either, or run going low, ends the
-// frame at the next cycle boundary. A slot slip seen on the frame input drops the frame at once.
+// A slot counter on CLK_MAIN, realigned to the ADC by the frame input (PHI_SH[0]), places the
+// injection toggle, the cell phases, POL and CHOP, the integrator reset and the read strobe of every
+// cycle (32 slots fast, 128 slow) around t_s of the latched channel. A frame is a reset cycle and a
+// warm-up cycle, with injection and cells already running, followed by N read cycles (4 fast, 2 slow),
+// and READ is given for X(0) in the warm-up cycle and for X(N) in the last one. chan and fast are
+// latched when a frame starts, and a change of either, or run going low, ends the frame at the next
+// cycle boundary. A slot slip seen on the frame input drops the frame at once.
 
 `timescale 1ns / 1ps
 
@@ -17,25 +18,41 @@ module sequencer (
     input  logic [1:0] chan,
     input  logic       frame,
     output logic       inj,
+    output logic       inj_en,
     output logic [4:0] en,
     output logic [4:0] iso,
     output logic [4:0] join_tops,
     output logic [4:0] xfr,
     output logic       pol,
+    output logic       chop,
     output logic       rst_int,
     output logic       read,
     output logic       ref_win,
     output logic       fast_latched
 );
 
-  // Slot map: PHI_SH[k] is high in slot SAMPLE_BASE + k and t_s is the end of that slot.
-  // The READ of a cycle falls in slot READ_BASE + k of the next one, and we raise RST for a new
-  // frame only at slot 9, after any READ still due from the frame before (slot 7 at the latest).
-  localparam logic [6:0] SAMPLE_BASE = 7'd8;
-  localparam logic [6:0] READ_BASE = 7'd4;
-  localparam logic [6:0] RESET_ON_SLOT = 7'd9;
+  // Slot map
+  // PHI_SH[k] is high in slot SAMPLE_BASE + k and t_s is the end of that slot. Every phase of a
+  // cycle then fits inside the cycle except READ, which falls in slot READ_BASE + k of the next one.
+  // A new frame raises RST at RESET_ON_SLOT, one slot after the latest such READ has fallen.
+  localparam logic [6:0] SAMPLE_BASE = 7'd7;
+  localparam logic [6:0] READ_BASE = 7'd3;
+  localparam logic [6:0] RESET_ON_SLOT = 7'd8;
   localparam logic [2:0] LAST_FAST = 3'd5;
   localparam logic [2:0] LAST_SLOW = 3'd3;
+
+  // Phase slots, counted from t_s - 15 ns (slot n starts at t_s + 5 n - 15 ns)
+  localparam logic [6:0] CELLS_LAST = 7'd4;
+  localparam logic [6:0] REF_FIRST = 7'd1;
+  localparam logic [6:0] REF_LAST = 7'd3;
+  localparam logic [6:0] INJ_SLOT = 7'd2;
+  localparam logic [6:0] XFR_FIRST = 7'd4;
+  localparam logic [6:0] XFR_LAST_FAST = 7'd19;
+  localparam logic [6:0] XFR_LAST_SLOW = 7'd67;
+  localparam logic [6:0] POL_FAST = 7'd22;
+  localparam logic [6:0] POL_SLOW = 7'd70;
+  localparam logic [6:0] RELEASE_FAST = 7'd23;
+  localparam logic [6:0] RELEASE_SLOW = 7'd71;
 
   // Input synchronisers
   logic [1:0] run_meta, fast_meta, chan_meta, chan_s;
@@ -94,15 +111,14 @@ module sequencer (
 
   logic       slip, boundary, last_cycle, read_cycle;
   logic [6:0] count_realigned;
-  logic [2:0] last_index, half_index;
+  logic [2:0] last_index;
 
-  assign slip            = frame_seen && (count[1:0] != 2'b01);
-  assign count_realigned = {count[6:2], 2'b10};
+  assign slip            = frame_seen && (count[1:0] != 2'b00);
+  assign count_realigned = {count[6:2], 2'b01};
   assign boundary        = (count[4:0] == 5'h1f) && (fast_l || (count[6:5] == 2'b11));
   assign last_index      = fast_l ? LAST_FAST : LAST_SLOW;
-  assign half_index      = fast_l ? 3'd3 : 3'd2;
   assign last_cycle      = (cycle == last_index);
-  assign read_cycle      = active && ((cycle == 3'd1) || (cycle == half_index) || last_cycle);
+  assign read_cycle      = active && ((cycle == 3'd1) || last_cycle);
 
   always_comb begin
     count_next     = count + 7'd1;
@@ -171,53 +187,54 @@ module sequencer (
   end
 
   // Slot decode of the next state
-  // offset counts slots from the one before PHI_SH[k], so t_s - 10 ns is offset 0.
-  logic [6:0] offset;
-  logic       cells_on, window, en_on, iso_on, xfr_on, inj_slot, pol_slot;
-  logic       pol_value, read_on, reset_set, reset_clear;
+  logic [6:0] phase;
+  logic       cells_on, xfr_on, ref_on, inj_slot, pol_slot;
+  logic       read_on, reset_set, reset_clear;
   logic [4:0] select;
 
-  assign offset   = count_next - SAMPLE_BASE - {5'd0, chan_next} + 7'd1;
-  assign cells_on = active_next && (cycle_next >= 3'd2);
-  assign window   = offset <= 7'd2;
-  assign en_on    = cells_on && window;
-  assign iso_on   = cells_on && (offset <= 7'd3);
-  assign xfr_on   = cells_on && (offset >= 7'd3) && (offset <= (fast_next ? 7'd18 : 7'd66));
-  assign inj_slot = active_next && (offset == 7'd1);
-  assign pol_slot = active_next && (offset == 7'd0);
+  assign phase    = count_next - SAMPLE_BASE - {5'd0, chan_next} + 7'd2;
+  assign cells_on = active_next && (phase <= CELLS_LAST);
+  assign xfr_on   = active_next && (phase >= XFR_FIRST)
+                 && (phase <= (fast_next ? XFR_LAST_FAST : XFR_LAST_SLOW));
+  assign ref_on   = active_next && (phase >= REF_FIRST) && (phase <= REF_LAST);
+  assign inj_slot = active_next && (phase == INJ_SLOT);
+  assign pol_slot = active_next && (phase == (fast_next ? POL_FAST : POL_SLOW));
   assign select   = {1'b1, chan_next == 2'd3, chan_next == 2'd2, chan_next == 2'd1, chan_next == 2'd0};
 
-  // Polarity 0,1,1,0 over the fast read cycles and 0,0 slow, 0 in warm-up
-  assign pol_value   = fast_next && ((cycle_next == 3'd3) || (cycle_next == 3'd4));
   assign read_on     = read_due_next && (count_next == READ_BASE + {5'd0, read_chan_next});
   assign reset_set   = slip || (count_next == RESET_ON_SLOT && (!active_next || cycle_next == 3'd0));
-  assign reset_clear = active_next && (cycle_next == 3'd1) && (offset == 7'd5);
+  assign reset_clear = active_next && (cycle_next == 3'd1)
+                    && (phase == (fast_next ? RELEASE_FAST : RELEASE_SLOW));
 
   // Output registers
-  logic inj_due, inj_level;
+  // POL gives the direction of the coming INJ toggle. While idle it is set from INJ on every clock,
+  // because a slip can drop a frame between a toggle and its POL update.
+  logic inj_due;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      en           <= 5'd0;
-      iso          <= 5'd0;
-      join_tops    <= 5'd0;
-      xfr          <= 5'd0;
-      pol          <= 1'b0;
-      rst_int      <= 1'b1;
-      read         <= 1'b0;
-      ref_win      <= 1'b0;
-      inj_due      <= 1'b0;
-      inj_level    <= 1'b0;
+      en        <= 5'd0;
+      iso       <= 5'd0;
+      join_tops <= 5'd0;
+      xfr       <= 5'd0;
+      pol       <= 1'b0;
+      chop      <= 1'b0;
+      rst_int   <= 1'b1;
+      read      <= 1'b0;
+      ref_win   <= 1'b0;
+      inj_en    <= 1'b0;
+      inj_due   <= 1'b0;
     end else begin
-      en           <= en_on ? select : 5'd0;
-      iso          <= iso_on ? select : 5'd0;
-      join_tops    <= xfr_on ? select : 5'd0;
-      xfr          <= xfr_on ? select : 5'd0;
-      read         <= read_on;
-      ref_win      <= active_next && window;
-      inj_due      <= inj_slot;
-      inj_level    <= !cycle_next[0];
-      if (pol_slot) pol <= pol_value;
+      en        <= cells_on ? select : 5'd0;
+      iso       <= cells_on ? select : 5'd0;
+      join_tops <= xfr_on ? select : 5'd0;
+      xfr       <= xfr_on ? select : 5'd0;
+      read      <= read_on;
+      ref_win   <= ref_on;
+      inj_en    <= active_next;
+      inj_due   <= inj_slot;
+      if (pol_slot || !active_next) pol <= !inj;
+      if (pol_slot) chop <= !chop;
       if (reset_set) rst_int <= 1'b1;
       else if (reset_clear) rst_int <= 1'b0;
     end
@@ -228,7 +245,7 @@ module sequencer (
   // Injection toggles half a slot before t_s
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) inj <= 1'b0;
-    else if (inj_due) inj <= inj_level;
+    else if (inj_due) inj <= !inj;
   end
 
 endmodule

@@ -4,19 +4,19 @@ detect_fast: whole detector, fast setting, reads at +2 ps and -2 ps with the inp
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 
-.param t_start = 100n
-.param t_frame = 960n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch={t_start+t_frame+80n}
++ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1.1u
 
 .control
 save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
-tran 1n 2.2u
++ v(xh.xdut.cmt_r) v(xh.xdut.cmt_f) v(xh.xdut.sum_p) v(xh.xdut.sum_n)
+tran 1n 1.98u
 let x = v(outp) - v(outn)
 let idd = -i(vdda)
 wrdata detect.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd
++ v(xh.xdut.cmt_r) v(xh.xdut.cmt_f) v(xh.xdut.sum_p) v(xh.xdut.sum_n)
 echo "sim_done = 1"
 .endc
 .end

@@ -6,10 +6,16 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("x", "read", "en", "phi_channel", "phi_ref", "idd")
+COLUMNS = ("x", "read", "en", "phi_channel", "phi_ref", "idd", "tap_r", "tap_f", "sum_p", "sum_n")
 
 # feedback capacitor of each side, for the read expressed as charge
 FEEDBACK_F = 30e-15
+
+# EN of the channel under test falls this long after its sampling edge
+EN_AFTER_SAMPLE = 10e-9
+
+# half-width of the window in which the tap slope is taken
+SLOPE_WINDOW = 0.2e-9
 
 
 class DataError(Exception):
@@ -50,42 +56,68 @@ def value_at(time, value, instants):
     return np.interp(instants, time, value)
 
 
-def reads(time, signals, vdd, cycles):
-    """One record per read frame: the three X values, the read R and the mean skew."""
-    half = vdd / 2
-    strobes = crossings(time, signals["read"], half)
-    if len(strobes) < 3 or len(strobes) % 3:
-        raise DataError(f"found {len(strobes)} read strobes, expected a multiple of 3")
+def mean_over(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise DataError(f"no samples between {start:.4e} and {stop:.4e} s")
+    return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
 
-    x_at = value_at(time, signals["x"], strobes)
+
+def sampling_edges(time, signals, vdd, start, stop):
+    """Sampling instant of the channel and skew to the reference for each cycle in a read."""
+    half = vdd / 2
     enable_falls = crossings(time, signals["en"], half)
     channel_falls = crossings(time, signals["phi_channel"], half)
     reference_falls = crossings(time, signals["phi_ref"], half)
+    instants, skews = [], []
+    for enable in enable_falls[(enable_falls > start) & (enable_falls < stop)]:
+        nominal = enable - EN_AFTER_SAMPLE
+        channel = channel_falls[np.abs(channel_falls - nominal) < 2.5e-9]
+        reference = reference_falls[np.abs(reference_falls - nominal) < 2.5e-9]
+        if len(channel) != 1 or len(reference) != 1:
+            raise DataError(f"no single sampling edge pair near {nominal:.4e} s")
+        instants.append(channel[0])
+        skews.append(channel[0] - reference[0])
+    return np.array(instants), np.array(skews)
+
+
+def tap_record(time, signals, t_s, period):
+    """Tap levels, offsets from their mean and slopes at one sampling instant."""
+    record = {}
+    for name in ("tap_r", "tap_f"):
+        level = value_at(time, signals[name], t_s)
+        before, after = value_at(time, signals[name], [t_s - SLOPE_WINDOW, t_s + SLOPE_WINDOW])
+        record[name] = level
+        record[f"{name}_delta"] = level - mean_over(time, signals[name], t_s - period, t_s + period)
+        record[f"{name}_slope"] = (after - before) / (2 * SLOPE_WINDOW)
+    # common mode of the summing nodes after the transfer and the POL/CHOP toggle
+    after_transfer = t_s + 0.55 * period
+    record["sum_cm"] = value_at(time, (signals["sum_p"] + signals["sum_n"]) / 2, after_transfer)
+    return record
+
+
+def reads(time, signals, vdd, cycles):
+    """One record per read frame: X(0), X(N), the read R = X(N) - X(0), the skew and the taps."""
+    strobes = crossings(time, signals["read"], vdd / 2)
+    if len(strobes) < 2 or len(strobes) % 2:
+        raise DataError(f"found {len(strobes)} read strobes, expected a multiple of 2")
+    x_at = value_at(time, signals["x"], strobes)
 
     records = []
-    for first in range(0, len(strobes), 3):
-        x0, xh, xn = x_at[first:first + 3]
-        start, stop = strobes[first], strobes[first + 2]
-
-        # EN falls 5 ns after the sampling edge; take both gates' falls next to it
-        skews = []
-        for enable in enable_falls[(enable_falls > start) & (enable_falls < stop)]:
-            nominal = enable - 5e-9
-            channel = channel_falls[np.abs(channel_falls - nominal) < 2.5e-9]
-            reference = reference_falls[np.abs(reference_falls - nominal) < 2.5e-9]
-            if len(channel) != 1 or len(reference) != 1:
-                raise DataError(f"no single sampling edge pair near {nominal:.4e} s")
-            skews.append(channel[0] - reference[0])
+    for first in range(0, len(strobes), 2):
+        start, stop = strobes[first], strobes[first + 1]
+        instants, skews = sampling_edges(time, signals, vdd, start, stop)
         if len(skews) != cycles:
             raise DataError(f"read at {start:.4e} s has {len(skews)} sampling cycles, expected {cycles}")
-
-        window = (time >= start) & (time <= stop)
-        idd = np.trapezoid(signals["idd"][window], time[window]) / (time[window][-1] - time[window][0])
+        period = (instants[-1] - instants[0]) / (cycles - 1) if cycles > 1 else stop - start
+        taps = [tap_record(time, signals, t_s, period) for t_s in instants]
         records.append({
-            "x0": x0, "xh": xh, "xn": xn,
-            "read": xn - 2 * xh + x0,
+            "x0": x_at[first], "xn": x_at[first + 1],
+            "read": x_at[first + 1] - x_at[first],
             "skew": float(np.mean(skews)),
-            "idd": idd,
+            "idd": mean_over(time, signals["idd"], start, stop),
+            "instants": instants,
+            "taps": taps,
         })
     return records
 
@@ -96,6 +128,34 @@ def gain_of(first, second, cycles):
     if abs(delta_skew) < 0.5e-12:
         raise DataError("the two reads differ by less than 0.5 ps of skew")
     return (first["read"] - second["read"]) * 1e3 / (cycles * delta_skew * 1e12)
+
+
+def tap_figures(records):
+    """Offsets of the taps at t_s by ramp direction, their slopes, and how fast they still move."""
+    taps = [tap for record in records for tap in record["taps"]]
+    rising = [tap for tap in taps if tap["tap_r_slope"] > 0]
+    falling = [tap for tap in taps if tap["tap_r_slope"] < 0]
+    if not rising or not falling:
+        raise DataError("the taps do not ramp both ways at the sampling instants")
+    result = {}
+    for name, group in (("rise", rising), ("fall", falling)):
+        result[f"delta_{name}_mv"] = 1e3 * np.mean([tap["tap_r_delta"] for tap in group])
+        result[f"slope_{name}_mv_ns"] = 1e-6 * np.mean([tap["tap_r_slope"] for tap in group])
+    result["slope_mismatch_pct"] = 100 * max(
+        abs(tap["tap_f_slope"] / tap["tap_r_slope"] - 1) for tap in taps)
+
+    # change of each tap's level at t_s from one cycle of the same direction to the next, per cycle
+    steps = []
+    for record in records:
+        for name in ("tap_r", "tap_f"):
+            levels = np.array([tap[name] for tap in record["taps"]])
+            steps += list(np.abs(levels[2:] - levels[:-2]) / 2)
+    if steps:
+        result["tap_step_uv"] = 1e6 * max(steps)
+
+    drifts = [np.ptp([tap["sum_cm"] for tap in record["taps"]]) for record in records]
+    result["sum_cm_drift_mv"] = 1e3 * max(drifts)
+    return result
 
 
 def residue_charge(records):
@@ -134,7 +194,22 @@ def figures(records, bench, cycles):
     for name, record in zip(("a", "b"), records):
         result[f"read_{name}_mv"] = record["read"] * 1e3
         result[f"skew_{name}_ps"] = record["skew"] * 1e12
+    result.update(tap_figures(records))
     return result
+
+
+def log_lines(records):
+    """Tap levels, their offsets and the summing-node common mode at every sampling instant."""
+    lines = []
+    for index, record in enumerate(records):
+        for t_s, tap in zip(record["instants"], record["taps"]):
+            lines.append(
+                f"log: read {index} t_s {t_s * 1e6:.4f} us tap_r {tap['tap_r'] * 1e3:.4f} mV "
+                f"tap_f {tap['tap_f'] * 1e3:.4f} mV delta_r {tap['tap_r_delta'] * 1e3:.3f} mV "
+                f"slope_r {tap['tap_r_slope'] * 1e-6:.2f} mV/ns slope_f {tap['tap_f_slope'] * 1e-6:.2f} mV/ns "
+                f"sum_cm {tap['sum_cm'] * 1e3:.2f} mV")
+        lines.append(f"log: read {index} X(0) {record['x0'] * 1e3:.4f} mV X(N) {record['xn'] * 1e3:.4f} mV")
+    return lines
 
 
 def main(argv=None):
@@ -147,10 +222,13 @@ def main(argv=None):
 
     try:
         time, signals = load(args.data)
-        result = figures(reads(time, signals, args.vdd, args.cycles), args.bench, args.cycles)
+        records = reads(time, signals, args.vdd, args.cycles)
+        result = figures(records, args.bench, args.cycles)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for line in log_lines(records):
+        print(line)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

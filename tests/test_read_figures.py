@@ -12,6 +12,9 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "read_figures.py"
 VDD = 1.8
 CYCLE = 160e-9
 STEP = 25e-12
+TAP_LEVEL = 0.45
+STEP_V = 0.08
+SLOPE = 30e6
 
 
 def pulse(time, fall, width=5e-9, edge=50e-12):
@@ -22,34 +25,52 @@ def pulse(time, fall, width=5e-9, edge=50e-12):
     return VDD * np.minimum(up, down)
 
 
-def write_run(path, skews_ps, gain=0.1, cycles=4, offset_mv=0.0, repeat_mv=0.0, idd=150e-6):
-    """Two read frames of 2 warm-up and `cycles` read cycles.
+def ramp(time, centre, direction):
+    """Common-mode step of STEP_V at SLOPE, centred on `centre`, going up for direction +1."""
+    return direction * np.clip((time - centre) * SLOPE, -STEP_V / 2, STEP_V / 2)
 
-    X steps by the read law (-,-,+,+ fast) times the skew term plus `offset_mv`, and by `repeat_mv`
-    in every cycle alike.
+
+def write_run(path, skews_ps, gain=0.1, cycles=4, chop_mv=0.0, repeat_mv=0.0, idd=150e-6,
+              late_ns=0.0, drift_uv=0.0):
+    """Read frames of a reset cycle, a warm-up cycle and `cycles` read cycles.
+
+    X steps by the skew term and `repeat_mv` in every read cycle alike, and by `chop_mv` with
+    alternating sign. The taps ramp through t_s, their ramp centred `late_ns` after it, and every
+    tap level moves by `drift_uv` a cycle.
     """
     frame = (2 + cycles) * CYCLE
-    time = np.arange(0, 2 * frame + 50e-9, STEP)
+    total = len(skews_ps) * frame
+    time = np.arange(0, total + 100e-9, STEP)
     signals = {name: np.zeros_like(time) for name in read_figures.COLUMNS}
     signals["idd"][:] = idd
-    law = [-1, -1, 1, 1] if cycles == 4 else [-1, 1]
+    signals["tap_r"][:] = TAP_LEVEL
+    signals["sum_p"][:] = TAP_LEVEL
+    signals["sum_n"][:] = TAP_LEVEL
+
+    # taps alternate their ramp direction in every cycle
+    for index in range(int(total / CYCLE) + 1):
+        t_s = index * CYCLE + 60e-9
+        direction = 1 if index % 2 == 0 else -1
+        window = (time >= t_s - CYCLE / 2) & (time < t_s + CYCLE / 2)
+        signals["tap_r"][window] += ramp(time[window], t_s + late_ns * 1e-9, direction)
+    signals["tap_r"] += drift_uv * 1e-6 * time / CYCLE
+    signals["tap_f"] = signals["tap_r"].copy()
 
     x = 0.0
     for read_index, skew_ps in enumerate(skews_ps):
         start = read_index * frame
         x = 0.3e-3 * (read_index + 1)
-        sample_x0 = start + 2 * CYCLE - 20e-9
-        signals["read"] += pulse(time, sample_x0)
-        signals["x"][time >= start] = x
-        for cycle in range(cycles):
-            t_s = start + (2 + cycle) * CYCLE + 20e-9
-            signals["en"] += pulse(time, t_s + 5e-9, width=15e-9)
+        signals["x"][time >= start + 55e-9] = x
+        for cycle in range(2 + cycles):
+            t_s = start + cycle * CYCLE + 60e-9
+            signals["en"] += pulse(time, t_s + 10e-9, width=25e-9)
             signals["phi_ref"] += pulse(time, t_s)
             signals["phi_channel"] += pulse(time, t_s + skew_ps * 1e-12)
-            x += law[cycle] * (gain * 1e-3 * skew_ps + offset_mv * 1e-3) + repeat_mv * 1e-3
-            signals["x"][time >= t_s + 40e-9] = x
-            if cycle + 1 in (cycles // 2, cycles):
-                signals["read"] += pulse(time, t_s + 135e-9)
+            if cycle >= 2:
+                x += gain * 1e-3 * skew_ps + chop_mv * 1e-3 * (-1) ** cycle + repeat_mv * 1e-3
+                signals["x"][time >= t_s + 40e-9] = x
+            if cycle in (1, cycles + 1):
+                signals["read"] += pulse(time, t_s + 140e-9)
 
     columns = []
     for name in read_figures.COLUMNS:
@@ -69,6 +90,7 @@ def test_gain_and_sign(tmp_path):
     assert result["gain"] == pytest.approx(0.1, rel=0.02)
     assert result["sign_ok"] == 1
     assert result["skew_a_ps"] == pytest.approx(2.0, abs=0.02)
+    assert result["read_a_mv"] == pytest.approx(0.8, rel=0.02)
     assert result["idd_ua"] == pytest.approx(150, rel=1e-3)
 
 
@@ -88,6 +110,14 @@ def test_swapped_sign_fails(tmp_path):
     assert result["sign_ok"] == 0
 
 
+def test_offset_larger_than_the_signal_fails_the_sign(tmp_path):
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0], gain=0.1, repeat_mv=0.3)
+    result = run(path)
+    assert result["sign_ok"] == 0
+    assert result["residue_tone_ps"] == pytest.approx(3.0, rel=0.02)
+
+
 def test_slow_reads(tmp_path):
     path = tmp_path / "run.dat"
     write_run(path, [2.0, -2.0], gain=0.12, cycles=2)
@@ -95,10 +125,9 @@ def test_slow_reads(tmp_path):
     assert result["gain"] == pytest.approx(0.12, rel=0.02)
 
 
-def test_zero_skew_residue(tmp_path):
-    # an error in every cycle alike cancels in the read; one that follows the read law shows as skew
+def test_chopped_offset_cancels_and_a_repeated_error_reads_as_skew(tmp_path):
     path = tmp_path / "run.dat"
-    write_run(path, [0.0, 2.0], gain=0.1, offset_mv=0.5, repeat_mv=3.0)
+    write_run(path, [0.0, 2.0], gain=0.1, chop_mv=5.0, repeat_mv=0.5)
     result = run(path, bench="zero_fast")
     assert result["gain"] == pytest.approx(0.1, rel=0.02)
     assert result["residue_ps"] == pytest.approx(5.0, rel=0.02)
@@ -106,10 +135,31 @@ def test_zero_skew_residue(tmp_path):
 
 def test_zero_skew_picks_the_zero_read_in_either_order(tmp_path):
     first, second = tmp_path / "a.dat", tmp_path / "b.dat"
-    write_run(first, [0.0, 2.0], offset_mv=0.05)
-    write_run(second, [2.0, 0.0], offset_mv=0.05)
+    write_run(first, [0.0, 2.0], repeat_mv=0.05)
+    write_run(second, [2.0, 0.0], repeat_mv=0.05)
     assert run(first, "zero_fast")["residue_ps"] == pytest.approx(0.5, rel=0.05)
     assert run(second, "zero_fast")["residue_ps"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_tap_offset_by_direction(tmp_path):
+    # ramps centred 0.1 ns after t_s: the tap is 3 mV short of its mean when rising, over it when falling
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0], late_ns=0.1)
+    result = run(path)
+    assert result["delta_rise_mv"] == pytest.approx(-3.0, rel=0.05)
+    assert result["delta_fall_mv"] == pytest.approx(3.0, rel=0.05)
+    assert result["slope_rise_mv_ns"] == pytest.approx(30.0, rel=0.02)
+    assert result["slope_fall_mv_ns"] == pytest.approx(-30.0, rel=0.02)
+    assert result["slope_mismatch_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_tap_drift_per_cycle(tmp_path):
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0], drift_uv=40.0)
+    assert run(path)["tap_step_uv"] == pytest.approx(40.0, rel=0.05)
+    still = tmp_path / "still.dat"
+    write_run(still, [2.0, -2.0])
+    assert run(still)["tap_step_uv"] < 1.0
 
 
 def test_missing_file_fails(tmp_path):
@@ -137,10 +187,17 @@ def test_missing_strobe_fails(tmp_path):
         run(path)
 
 
+def test_wrong_cycle_count_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0], cycles=4)
+    with pytest.raises(read_figures.DataError):
+        run(path, cycles=2)
+
+
 def test_no_injection_read_as_charge(tmp_path):
     # 1 mV of read is 15 aC on each 30 fF feedback cap
     path = tmp_path / "run.dat"
-    write_run(path, [0.0, 0.0], gain=0.1, offset_mv=0.25, repeat_mv=2.0)
+    write_run(path, [0.0, 0.0], gain=0.1, repeat_mv=0.25)
     result = run(path, bench="no_injection")
     assert result["read_a_ac"] == pytest.approx(15.0, rel=0.02)
     assert result["read_b_ac"] == pytest.approx(15.0, rel=0.02)

@@ -4,18 +4,10 @@ dr5_late_release: detect_fast with rst_n released one main clock later
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 
-.param t_start = 100n
-.param t_frame = 960n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch={t_start+t_frame+80n} t_release=25n
-
-.control
-save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
-tran 1n 2.2u
-let x = v(outp) - v(outn)
-let idd = -i(vdda)
-wrdata detect.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd
-.endc
++ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_release=26n
+.csparam t_stop=1.98u
+.include $ROOT/benches/dev/whole_read.inc
 .end

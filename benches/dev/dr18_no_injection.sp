@@ -1,0 +1,13 @@
+dr18_no_injection: whole detector, fast, injection parked and no tone: the read is error alone
+.include $ROOT/spice/skewdet.spice
+.include $ROOT/benches/common/channel.spice
+.include $ROOT/benches/common/sequencer.spice
+.include $ROOT/benches/common/harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
++ fast=1 tone=0 inject=0 skew_a=0 skew_b=0
+.csparam t_stop=1.98u
+.include $ROOT/benches/dev/whole_read.inc
+.end

@@ -1,0 +1,13 @@
+dr19_zero_no_tone: zero_fast without the input tone
+.include $ROOT/spice/skewdet.spice
+.include $ROOT/benches/common/channel.spice
+.include $ROOT/benches/common/sequencer.spice
+.include $ROOT/benches/common/harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
++ fast=1 tone=0 skew_a=0 skew_b=2p
+.csparam t_stop=1.98u
+.include $ROOT/benches/dev/whole_read.inc
+.end

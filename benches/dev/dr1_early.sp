@@ -1,25 +1,0 @@
-dr1_early: zero_fast with INJ 0.3 ns earlier against t_s and the reference cell's caps 0.2% larger
-.include $ROOT/spice/skewdet.spice
-.include $ROOT/benches/common/channel.spice
-.include $ROOT/benches/common/sequencer.spice
-.include $ROOT/benches/common/harness.spice
-
-.param t_start = 100n
-.param t_frame = 960n
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=1 tone=0.2 skew_a=0 skew_b=2p t_switch={t_start+t_frame+80n} shift=0.3n
-
-* 0.2% of each 50 fF reference cap
-coff_p xh.xdut.xsw.tp4 xh.xdut.xsw.b4 0.1f
-coff_n xh.xdut.xsw.tn4 xh.xdut.xsw.b4 0.1f
-
-.control
-save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
-tran 1n 2.2u
-let x = v(outp) - v(outn)
-let idd = -i(vdda)
-wrdata zero.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd
-.endc
-.end

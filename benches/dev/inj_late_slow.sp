@@ -1,0 +1,13 @@
+inj_late_slow: detect_slow with INJ 0.3 ns later against t_s
+.include $ROOT/spice/skewdet.spice
+.include $ROOT/benches/common/channel.spice
+.include $ROOT/benches/common/sequencer.spice
+.include $ROOT/benches/common/harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
++ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=2.7u shift=-0.3n
+.csparam t_stop=5.2u
+.include $ROOT/benches/dev/whole_read.inc
+.end

@@ -1,0 +1,13 @@
+read_skew_4: whole detector, fast, reads at -4 ps and +4 ps with the tone
+.include $ROOT/spice/skewdet.spice
+.include $ROOT/benches/common/channel.spice
+.include $ROOT/benches/common/sequencer.spice
+.include $ROOT/benches/common/harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
++ fast=1 tone=0.2 skew_a=-4p skew_b=4p
+.csparam t_stop=1.98u
+.include $ROOT/benches/dev/whole_read.inc
+.end

@@ -7,12 +7,12 @@ detect_fast: whole detector, fast setting, reads at +2 ps and -2 ps with the inp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1.1u
++ fast=1 tone=0.2 skew_a=2p skew_b=-2p
 
 .control
 save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
 + v(xh.xdut.cmt_r) v(xh.xdut.cmt_f) v(xh.xdut.sum_p) v(xh.xdut.sum_n)
-tran 1n 1.98u
+tran 1n 2.16u
 let x = v(outp) - v(outn)
 let idd = -i(vdda)
 wrdata detect.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd

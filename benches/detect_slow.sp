@@ -7,12 +7,12 @@ detect_slow: whole detector, slow setting, reads at +2 ps and -2 ps
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=2.7u
++ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=3.3u
 
 .control
 save v(outp) v(outn) v(read) v(en_ch) v(phi_ch) v(phi_ref) i(vdda)
 + v(xh.xdut.cmt_r) v(xh.xdut.cmt_f) v(xh.xdut.sum_p) v(xh.xdut.sum_n)
-tran 1n 5.2u
+tran 1n 5.92u
 let x = v(outp) - v(outn)
 let idd = -i(vdda)
 wrdata detect.dat x v(read) v(en_ch) v(phi_ch) v(phi_ref) idd

@@ -5,7 +5,7 @@
 * against CLK_MAIN, and so against INJ; inject = 0 holds INJ low and parks the driver.
 
 .subckt whole_circuit OUTP OUTN READ EN_CH PHI_CH PHI_REF VDDA VDDD
-+ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1.1u shift=0 inject=1 t_release=21n
++ fast=1 tone=0.2 skew_a=2p skew_b=-2p t_switch=1.3u shift=0 inject=1 t_release=21n
 
 * input tone through 50 ohm, AC-coupled inside the IP
 vsrc_p src_p 0 sin(0 {tone} 21.875meg)
@@ -18,15 +18,15 @@ iref VDDA iref 10u
 
 * main clock and channel clocks, edges 50 ps at the source
 * The reference trains carry one pulse a fast cycle, in the slot where the sequencer puts channel 1's
-* t_s (60 ns + n 160 ns); a train that missed REF_WIN would leave the read without a reference edge.
+* t_s (80 ns + n 160 ns); a train that missed REF_WIN would leave the read without a reference edge.
 * rst_n is released 1 ns after a CLK_MAIN edge, so the slot count does not hang on a tie.
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
 vsh0 sh0_src 0 pulse(0 {vdd} {10n+shift} 50p 50p 4.95n 20n)
 vsh1 sh1_src 0 pulse(0 {vdd} {15n+shift} 50p 50p 4.95n 20n)
 vsh2 sh2_src 0 pulse(0 {vdd} {20n+shift} 50p 50p 4.95n 20n)
 vsh3 sh3_src 0 pulse(0 {vdd} {25n+shift} 50p 50p 4.95n 20n)
-vref_a ref_a 0 pulse(0 {vdd} {55n+shift-skew_a} 50p 50p 4.95n 160n)
-vref_b ref_b 0 pulse(0 {vdd} {55n+shift-skew_b} 50p 50p 4.95n 160n)
+vref_a ref_a 0 pulse(0 {vdd} {75n+shift-skew_a} 50p 50p 4.95n 160n)
+vref_b ref_b 0 pulse(0 {vdd} {75n+shift-skew_b} 50p 50p 4.95n 160n)
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 

@@ -8,6 +8,6 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
 + fast=1 tone=0 skew_a=0 skew_b=2p
-.csparam t_stop=1.98u
+.csparam t_stop=2.16u
 .include $ROOT/benches/dev/whole_read.inc
 .end

@@ -7,7 +7,7 @@ inj_late_slow: detect_slow with INJ 0.3 ns later against t_s
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit
-+ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=2.7u shift=-0.3n
-.csparam t_stop=5.2u
++ fast=0 tone=0 skew_a=2p skew_b=-2p t_switch=3.3u shift=-0.3n
+.csparam t_stop=5.92u
 .include $ROOT/benches/dev/whole_read.inc
 .end

@@ -1,19 +1,20 @@
-ota_loop: OTA loop gain with the integrator load, both speeds, transfer and hold
+ota_loop: OTA loop gain through the choppers, both speeds, transfer and hold, both CHOP states
 
-* The differential loop is broken at the OTA inputs by Middlebrook double injection: a series
-* voltage and a shunt current, antisymmetric on the two halves, in two AC runs, then
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). The common-mode loop lies inside the OTA, so it is opened at the
-* CMFB control net CMC and at the outputs by forcing each through 1 F (a short in AC, open at DC):
-* T_cm = -(CMC from the forced output common mode) * (output common mode from the forced CMC).
+* The differential loop is broken between the input chopper (int_caps AIP/AIN) and the OTA inputs by
+* Middlebrook double injection: a series voltage and a shunt current, antisymmetric on the two halves,
+* in two AC runs, then T = (Tv*Ti - 1)/(Tv + Ti + 2). The common-mode loop lies inside the OTA, so it is
+* opened at the CMFB control net CMC and at the OTA outputs by forcing each through 1 F (a short in AC,
+* open at DC): T_cm = -(CMC from the forced output common mode) * (output common mode from the forced CMC).
+* Copy names: d = differential, a and b = common mode; then f/s speed, t/h transfer or hold, CHOP 0/1.
 
 .param cbus=3.02 cser=4.85 cout=6.92
 
 * one integrator with its own bias; rep and ref are open for the transfer cap
-.subckt integ oin_p oin_n sum_p sum_n outp outn rep ref fast vdda vddd
+.subckt integ oin_p oin_n cin_p cin_n aop aon rep ref fast chop vdda vddd
 xbias iref 0 pb nb pb_inj nb_inj vocm vcm_b vdda 0 bias
 iref vdda iref 10u
-xota oin_p oin_n outp outn vocm fast pb nb vdda 0 ota
-xcaps rep ref sum_p sum_n outp outn pol rst vcm_b vocm vdda 0 int_caps
+xota oin_p oin_n aop aon vocm fast pb nb vdda 0 ota
+xcaps rep ref sum_p sum_n outp outn cin_p cin_n aop aon pol chop rst vcm_b vocm vdda 0 int_caps
 xbpol vddd 0 0 vddd vddd pol sky130_fd_sc_hd__buf_1
 xbrst 0 0 0 vddd vddd rst sky130_fd_sc_hd__buf_1
 xcrep rep 0 sky130_fd_pr__cap_mim_m3_1 W=cbus L=cbus MF=1 m=1
@@ -27,134 +28,181 @@ rdcn sum_n vcm_b 100Meg
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vfast fin 0 {vdd}
-xbfast fin 0 0 vddd vddd fhi sky130_fd_sc_hd__buf_1
+xbfast vddd 0 0 vddd vddd fhi sky130_fd_sc_hd__buf_1
 xbslow 0 0 0 vddd vddd flo sky130_fd_sc_hd__buf_1
+xbc0 0 0 0 vddd vddd c0 sky130_fd_sc_hd__buf_1
+xbc1 vddd 0 0 vddd vddd c1 sky130_fd_sc_hd__buf_1
 
-* differential loop: fast/slow, transfer/hold
-xd1 d1ip d1in d1sp d1sn d1op d1on d1rp d1rf fhi vdda vddd integ
-xs1 d1rp d1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-vx1p d1in d1sp dc 0 ac 1
-vx1n d1ip d1sn dc 0 ac 1 180
-ix1p 0 d1in dc 0 ac 0
-ix1n 0 d1ip dc 0 ac 0 180
+* differential loops
+xdft0 dft0ip dft0in dft0cp dft0cn dft0op dft0on dft0rp dft0rf fhi c0 vdda vddd integ
+xdft1 dft1ip dft1in dft1cp dft1cn dft1op dft1on dft1rp dft1rf fhi c1 vdda vddd integ
+xdfh0 dfh0ip dfh0in dfh0cp dfh0cn dfh0op dfh0on dfh0rp dfh0rf fhi c0 vdda vddd integ
+xdfh1 dfh1ip dfh1in dfh1cp dfh1cn dfh1op dfh1on dfh1rp dfh1rf fhi c1 vdda vddd integ
+xdst0 dst0ip dst0in dst0cp dst0cn dst0op dst0on dst0rp dst0rf flo c0 vdda vddd integ
+xdst1 dst1ip dst1in dst1cp dst1cn dst1op dst1on dst1rp dst1rf flo c1 vdda vddd integ
+xdsh0 dsh0ip dsh0in dsh0cp dsh0cn dsh0op dsh0on dsh0rp dsh0rf flo c0 vdda vddd integ
+xdsh1 dsh1ip dsh1in dsh1cp dsh1cn dsh1op dsh1on dsh1rp dsh1rf flo c1 vdda vddd integ
+xsdft0 dft0rp dft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsdft1 dft1rp dft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsdst0 dst0rp dst0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsdst1 dst1rp dst1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 
-xd2 d2ip d2in d2sp d2sn d2op d2on d2rp d2rf fhi vdda vddd integ
-vx2p d2in d2sp dc 0 ac 1
-vx2n d2ip d2sn dc 0 ac 1 180
-ix2p 0 d2in dc 0 ac 0
-ix2n 0 d2ip dc 0 ac 0 180
+vxpdft0 dft0in dft0cn dc 0 ac 1
+vxndft0 dft0ip dft0cp dc 0 ac 1 180
+ixpdft0 0 dft0in dc 0 ac 0
+ixndft0 0 dft0ip dc 0 ac 0 180
+vxpdft1 dft1in dft1cn dc 0 ac 1
+vxndft1 dft1ip dft1cp dc 0 ac 1 180
+ixpdft1 0 dft1in dc 0 ac 0
+ixndft1 0 dft1ip dc 0 ac 0 180
+vxpdfh0 dfh0in dfh0cn dc 0 ac 1
+vxndfh0 dfh0ip dfh0cp dc 0 ac 1 180
+ixpdfh0 0 dfh0in dc 0 ac 0
+ixndfh0 0 dfh0ip dc 0 ac 0 180
+vxpdfh1 dfh1in dfh1cn dc 0 ac 1
+vxndfh1 dfh1ip dfh1cp dc 0 ac 1 180
+ixpdfh1 0 dfh1in dc 0 ac 0
+ixndfh1 0 dfh1ip dc 0 ac 0 180
+vxpdst0 dst0in dst0cn dc 0 ac 1
+vxndst0 dst0ip dst0cp dc 0 ac 1 180
+ixpdst0 0 dst0in dc 0 ac 0
+ixndst0 0 dst0ip dc 0 ac 0 180
+vxpdst1 dst1in dst1cn dc 0 ac 1
+vxndst1 dst1ip dst1cp dc 0 ac 1 180
+ixpdst1 0 dst1in dc 0 ac 0
+ixndst1 0 dst1ip dc 0 ac 0 180
+vxpdsh0 dsh0in dsh0cn dc 0 ac 1
+vxndsh0 dsh0ip dsh0cp dc 0 ac 1 180
+ixpdsh0 0 dsh0in dc 0 ac 0
+ixndsh0 0 dsh0ip dc 0 ac 0 180
+vxpdsh1 dsh1in dsh1cn dc 0 ac 1
+vxndsh1 dsh1ip dsh1cp dc 0 ac 1 180
+ixpdsh1 0 dsh1in dc 0 ac 0
+ixndsh1 0 dsh1ip dc 0 ac 0 180
 
-xd3 d3ip d3in d3sp d3sn d3op d3on d3rp d3rf flo vdda vddd integ
-xs3 d3rp d3rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-vx3p d3in d3sp dc 0 ac 1
-vx3n d3ip d3sn dc 0 ac 1 180
-ix3p 0 d3in dc 0 ac 0
-ix3n 0 d3ip dc 0 ac 0 180
+* common-mode loops: a = OTA outputs forced, b = CMC forced
+xaft0 aft0p aft0n aft0p aft0n aft0op aft0on aft0rp aft0rf fhi c0 vdda vddd integ
+xaft1 aft1p aft1n aft1p aft1n aft1op aft1on aft1rp aft1rf fhi c1 vdda vddd integ
+xafh0 afh0p afh0n afh0p afh0n afh0op afh0on afh0rp afh0rf fhi c0 vdda vddd integ
+xafh1 afh1p afh1n afh1p afh1n afh1op afh1on afh1rp afh1rf fhi c1 vdda vddd integ
+xast0 ast0p ast0n ast0p ast0n ast0op ast0on ast0rp ast0rf flo c0 vdda vddd integ
+xast1 ast1p ast1n ast1p ast1n ast1op ast1on ast1rp ast1rf flo c1 vdda vddd integ
+xash0 ash0p ash0n ash0p ash0n ash0op ash0on ash0rp ash0rf flo c0 vdda vddd integ
+xash1 ash1p ash1n ash1p ash1n ash1op ash1on ash1rp ash1rf flo c1 vdda vddd integ
+xsaft0 aft0rp aft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsaft1 aft1rp aft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsast0 ast0rp ast0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsast1 ast1rp ast1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+vaft0 aft0f 0 dc 0 ac 1
+cpaft0 aft0f aft0op 1
+cnaft0 aft0f aft0on 1
+vaft1 aft1f 0 dc 0 ac 1
+cpaft1 aft1f aft1op 1
+cnaft1 aft1f aft1on 1
+vafh0 afh0f 0 dc 0 ac 1
+cpafh0 afh0f afh0op 1
+cnafh0 afh0f afh0on 1
+vafh1 afh1f 0 dc 0 ac 1
+cpafh1 afh1f afh1op 1
+cnafh1 afh1f afh1on 1
+vast0 ast0f 0 dc 0 ac 1
+cpast0 ast0f ast0op 1
+cnast0 ast0f ast0on 1
+vast1 ast1f 0 dc 0 ac 1
+cpast1 ast1f ast1op 1
+cnast1 ast1f ast1on 1
+vash0 ash0f 0 dc 0 ac 1
+cpash0 ash0f ash0op 1
+cnash0 ash0f ash0on 1
+vash1 ash1f 0 dc 0 ac 1
+cpash1 ash1f ash1op 1
+cnash1 ash1f ash1on 1
 
-xd4 d4ip d4in d4sp d4sn d4op d4on d4rp d4rf flo vdda vddd integ
-vx4p d4in d4sp dc 0 ac 1
-vx4n d4ip d4sn dc 0 ac 1 180
-ix4p 0 d4in dc 0 ac 0
-ix4n 0 d4ip dc 0 ac 0 180
-
-* common-mode loop: a = outputs forced, b = CMC forced
-xa1 a1sn a1sp a1sp a1sn a1op a1on a1rp a1rf fhi vdda vddd integ
-xsa1 a1rp a1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-va1 a1f 0 dc 0 ac 1
-cfa1p a1f a1op 1
-cfa1n a1f a1on 1
-xb1 b1sn b1sp b1sp b1sn b1op b1on b1rp b1rf fhi vdda vddd integ
-xsb1 b1rp b1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-vb1 b1f 0 dc 0 ac 1
-cfb1 b1f xb1.xota.cmc 1
-
-xa2 a2sn a2sp a2sp a2sn a2op a2on a2rp a2rf fhi vdda vddd integ
-va2 a2f 0 dc 0 ac 1
-cfa2p a2f a2op 1
-cfa2n a2f a2on 1
-xb2 b2sn b2sp b2sp b2sn b2op b2on b2rp b2rf fhi vdda vddd integ
-vb2 b2f 0 dc 0 ac 1
-cfb2 b2f xb2.xota.cmc 1
-
-xa3 a3sn a3sp a3sp a3sn a3op a3on a3rp a3rf flo vdda vddd integ
-xsa3 a3rp a3rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-va3 a3f 0 dc 0 ac 1
-cfa3p a3f a3op 1
-cfa3n a3f a3on 1
-xb3 b3sn b3sp b3sp b3sn b3op b3on b3rp b3rf flo vdda vddd integ
-xsb3 b3rp b3rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
-vb3 b3f 0 dc 0 ac 1
-cfb3 b3f xb3.xota.cmc 1
-
-xa4 a4sn a4sp a4sp a4sn a4op a4on a4rp a4rf flo vdda vddd integ
-va4 a4f 0 dc 0 ac 1
-cfa4p a4f a4op 1
-cfa4n a4f a4on 1
-xb4 b4sn b4sp b4sp b4sn b4op b4on b4rp b4rf flo vdda vddd integ
-vb4 b4f 0 dc 0 ac 1
-cfb4 b4f xb4.xota.cmc 1
+xbft0 bft0p bft0n bft0p bft0n bft0op bft0on bft0rp bft0rf fhi c0 vdda vddd integ
+xbft1 bft1p bft1n bft1p bft1n bft1op bft1on bft1rp bft1rf fhi c1 vdda vddd integ
+xbfh0 bfh0p bfh0n bfh0p bfh0n bfh0op bfh0on bfh0rp bfh0rf fhi c0 vdda vddd integ
+xbfh1 bfh1p bfh1n bfh1p bfh1n bfh1op bfh1on bfh1rp bfh1rf fhi c1 vdda vddd integ
+xbst0 bst0p bst0n bst0p bst0n bst0op bst0on bst0rp bst0rf flo c0 vdda vddd integ
+xbst1 bst1p bst1n bst1p bst1n bst1op bst1on bst1rp bst1rf flo c1 vdda vddd integ
+xbsh0 bsh0p bsh0n bsh0p bsh0n bsh0op bsh0on bsh0rp bsh0rf flo c0 vdda vddd integ
+xbsh1 bsh1p bsh1n bsh1p bsh1n bsh1op bsh1on bsh1rp bsh1rf flo c1 vdda vddd integ
+xsbft0 bft0rp bft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsbft1 bft1rp bft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsbst0 bst0rp bst0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+xsbst1 bst1rp bst1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
+vbft0 bft0f 0 dc 0 ac 1
+cbft0 bft0f xbft0.xota.cmc 1
+vbft1 bft1f 0 dc 0 ac 1
+cbft1 bft1f xbft1.xota.cmc 1
+vbfh0 bfh0f 0 dc 0 ac 1
+cbfh0 bfh0f xbfh0.xota.cmc 1
+vbfh1 bfh1f 0 dc 0 ac 1
+cbfh1 bfh1f xbfh1.xota.cmc 1
+vbst0 bst0f 0 dc 0 ac 1
+cbst0 bst0f xbst0.xota.cmc 1
+vbst1 bst1f 0 dc 0 ac 1
+cbst1 bst1f xbst1.xota.cmc 1
+vbsh0 bsh0f 0 dc 0 ac 1
+cbsh0 bsh0f xbsh0.xota.cmc 1
+vbsh1 bsh1f 0 dc 0 ac 1
+cbsh1 bsh1f xbsh1.xota.cmc 1
 
 .control
-save d1ip d1in d1sp d1op d1on d2ip d2in d2sp d3ip d3in d3sp d3op d3on d4ip d4in d4sp
-+ i(vx1p) i(vx2p) i(vx3p) i(vx4p)
-+ xa1.xota.cmc xa2.xota.cmc xa3.xota.cmc xa4.xota.cmc
-+ b1op b1on b2op b2on b3op b3on b4op b4on
+save dft0ip dft0in dft0cn dft0op dft0on dft1ip dft1in dft1cn dft1op dft1on
++ dfh0ip dfh0in dfh0cn dfh1ip dfh1in dfh1cn
++ dst0ip dst0in dst0cn dst0op dst0on dst1ip dst1in dst1cn dst1op dst1on
++ dsh0ip dsh0in dsh0cn dsh1ip dsh1in dsh1cn
++ i(vxpdft0) i(vxpdft1) i(vxpdfh0) i(vxpdfh1) i(vxpdst0) i(vxpdst1) i(vxpdsh0) i(vxpdsh1)
++ xaft0.xota.cmc xaft1.xota.cmc xafh0.xota.cmc xafh1.xota.cmc
++ xast0.xota.cmc xast1.xota.cmc xash0.xota.cmc xash1.xota.cmc
++ bft0op bft0on bft1op bft1on bfh0op bfh0on bfh1op bfh1on
++ bst0op bst0on bst1op bst1on bsh0op bsh0on bsh1op bsh1on
 
 * voltage injection
 ac dec 20 100 1e10
 * current injection
-foreach k 1 2 3 4
-  alter @vx{$k}p[acmag] = 0
-  alter @vx{$k}n[acmag] = 0
-  alter @ix{$k}p[acmag] = 1
-  alter @ix{$k}n[acmag] = 1
+foreach k ft0 ft1 fh0 fh1 st0 st1 sh0 sh1
+  alter @vxpd{$k}[acmag] = 0
+  alter @vxnd{$k}[acmag] = 0
+  alter @ixpd{$k}[acmag] = 1
+  alter @ixnd{$k}[acmag] = 1
 end
 ac dec 20 100 1e10
 
-* loop gains in the second plot
-let tv1 = -ac1.d1sp/ac1.d1in
-let tv2 = -ac1.d2sp/ac1.d2in
-let tv3 = -ac1.d3sp/ac1.d3in
-let tv4 = -ac1.d4sp/ac1.d4in
-let ti1 = i(vx1p)/(1 - i(vx1p))
-let ti2 = i(vx2p)/(1 - i(vx2p))
-let ti3 = i(vx3p)/(1 - i(vx3p))
-let ti4 = i(vx4p)/(1 - i(vx4p))
-let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
-let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
-let t4 = (tv4*ti4 - 1)/(tv4 + ti4 + 2)
-let tc1 = -(ac1.xa1.xota.cmc)*(b1op + b1on)/2
-let tc2 = -(ac1.xa2.xota.cmc)*(b2op + b2on)/2
-let tc3 = -(ac1.xa3.xota.cmc)*(b3op + b3on)/2
-let tc4 = -(ac1.xa4.xota.cmc)*(b4op + b4on)/2
-let a1 = (ac1.d1op - ac1.d1on)/(ac1.d1ip - ac1.d1in)
-let a3 = (ac1.d3op - ac1.d3on)/(ac1.d3ip - ac1.d3in)
-let ga1 = db(a1)
-let ga3 = db(a3)
-
-* margins folded into (-180, 180], so an unstable loop reads negative
-foreach n t1 t2 t3 t4 tc1 tc2 tc3 tc4
-  let g_{$n} = db({$n})
-  let p_{$n} = 180 + 180/pi*cph({$n})
-  meas ac f_{$n} when g_{$n}=0 fall=1
-  meas ac r_{$n} find p_{$n} at=f_{$n}
-  let m_{$n} = r_{$n} - 360*floor((r_{$n} + 180)/360)
+* loop gains in the second plot; margins folded into (-180, 180], so an unstable loop reads negative
+foreach k ft0 ft1 fh0 fh1 st0 st1 sh0 sh1
+  let tv = -ac1.d{$k}cn/ac1.d{$k}in
+  let ti = i(vxpd{$k})/(1 - i(vxpd{$k}))
+  let t_d{$k} = (tv*ti - 1)/(tv + ti + 2)
+  let t_c{$k} = -(ac1.xa{$k}.xota.cmc)*(b{$k}op + b{$k}on)/2
 end
-meas ac gdc1 find ga1 at=1k
-meas ac gdc3 find ga3 at=1k
-meas ac ugf1 when ga1=0 fall=1
-meas ac ugf3 when ga3=0 fall=1
+foreach n d c
+  foreach k ft0 ft1 fh0 fh1 st0 st1 sh0 sh1
+    let g_{$n}{$k} = db(t_{$n}{$k})
+    let p_{$n}{$k} = 180 + 180/pi*cph(t_{$n}{$k})
+    meas ac f_{$n}{$k} when g_{$n}{$k}=0 fall=1
+    meas ac r_{$n}{$k} find p_{$n}{$k} at=f_{$n}{$k}
+    let m_{$n}{$k} = r_{$n}{$k} - 360*floor((r_{$n}{$k} + 180)/360)
+  end
+end
 
-let pm_fast_deg = min(m_t1, m_t2)
-let pm_slow_deg = min(m_t3, m_t4)
-let pm_cm_fast_deg = min(m_tc1, m_tc2)
-let pm_cm_slow_deg = min(m_tc3, m_tc4)
-let dc_gain_fast_db = gdc1
-let dc_gain_slow_db = gdc3
-let gbw_fast_mhz = ugf1/1e6
-let gbw_slow_mhz = ugf3/1e6
+* OTA gain from its own terminals
+foreach k ft0 ft1 st0 st1
+  let a_{$k} = db((ac1.d{$k}op - ac1.d{$k}on)/(ac1.d{$k}ip - ac1.d{$k}in))
+  meas ac gdc_{$k} find a_{$k} at=1k
+  meas ac ugf_{$k} when a_{$k}=0 fall=1
+end
+
+let pm_fast_deg = min(min(m_dft0, m_dft1), min(m_dfh0, m_dfh1))
+let pm_slow_deg = min(min(m_dst0, m_dst1), min(m_dsh0, m_dsh1))
+let pm_cm_fast_deg = min(min(m_cft0, m_cft1), min(m_cfh0, m_cfh1))
+let pm_cm_slow_deg = min(min(m_cst0, m_cst1), min(m_csh0, m_csh1))
+let dc_gain_fast_db = min(gdc_ft0, gdc_ft1)
+let dc_gain_slow_db = min(gdc_st0, gdc_st1)
+let gbw_fast_mhz = min(ugf_ft0, ugf_ft1)/1e6
+let gbw_slow_mhz = min(ugf_st0, ugf_st1)/1e6
+let xover_transfer_fast_mhz = min(f_dft0, f_dft1)/1e6
+let xover_hold_fast_mhz = min(f_dfh0, f_dfh1)/1e6
 echo "pm_fast_deg = $&pm_fast_deg"
 echo "pm_slow_deg = $&pm_slow_deg"
 echo "pm_cm_fast_deg = $&pm_cm_fast_deg"
@@ -163,5 +211,7 @@ echo "dc_gain_fast_db = $&dc_gain_fast_db"
 echo "dc_gain_slow_db = $&dc_gain_slow_db"
 echo "gbw_fast_mhz = $&gbw_fast_mhz"
 echo "gbw_slow_mhz = $&gbw_slow_mhz"
+echo "xover_transfer_fast_mhz = $&xover_transfer_fast_mhz"
+echo "xover_hold_fast_mhz = $&xover_hold_fast_mhz"
 .endc
 .end

@@ -126,7 +126,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1180 0 0 {name=CNBI model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 300 1150 0 0 {name=l50 lab=NB_INJ}
 C {devices/lab_pin.sym} 300 1210 0 0 {name=l51 lab=VSSA}
 T {kickback filter 0.5 pF} 350 1120 0 0 0.25 0.25 {}
-T {VOCM divider, 2 + 2 units of 100 k} 300 1340 0 0 0.4 0.4 {}
+T {VOCM divider, 3 + 1 units of 100 k} 300 1340 0 0 0.4 0.4 {}
+T {VOCM is drawn equal to VCM_B, since the integrator's reset puts its summing nodes at VOCM and the output chopper's NMOS switches need a low level. It keeps its own divider, so the cells' dumps on VCM_B stay out of the CMFB.} 300 1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1440 0 0 {name=RO1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1410 0 0 {name=l52 lab=VDDA}
 C {devices/lab_pin.sym} 300 1470 0 0 {name=l53 lab=VO1}
@@ -134,20 +135,20 @@ C {devices/lab_pin.sym} 280 1440 0 0 {name=l54 lab=VSSA}
 T {unit 100 k} 350 1380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 720 1440 0 0 {name=RO2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1410 0 0 {name=l55 lab=VO1}
-C {devices/lab_pin.sym} 720 1470 0 0 {name=l56 lab=VOCM}
+C {devices/lab_pin.sym} 720 1470 0 0 {name=l56 lab=VO2}
 C {devices/lab_pin.sym} 700 1440 0 0 {name=l57 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1140 1440 0 0 {name=RO3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1140 1410 0 0 {name=l58 lab=VOCM}
-C {devices/lab_pin.sym} 1140 1470 0 0 {name=l59 lab=VO2}
+C {devices/lab_pin.sym} 1140 1410 0 0 {name=l58 lab=VO2}
+C {devices/lab_pin.sym} 1140 1470 0 0 {name=l59 lab=VOCM}
 C {devices/lab_pin.sym} 1120 1440 0 0 {name=l60 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1560 1440 0 0 {name=RO4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1560 1410 0 0 {name=l61 lab=VO2}
+C {devices/lab_pin.sym} 1560 1410 0 0 {name=l61 lab=VOCM}
 C {devices/lab_pin.sym} 1560 1470 0 0 {name=l62 lab=VSSA}
 C {devices/lab_pin.sym} 1540 1440 0 0 {name=l63 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1440 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1410 0 0 {name=l64 lab=VOCM}
 C {devices/lab_pin.sym} 1980 1470 0 0 {name=l65 lab=VSSA}
-T {1 pF, 100 ns with the 100 k source} 2030 1380 0 0 0.25 0.25 {}
+T {1 pF, 75 ns with the 75 k source} 2030 1380 0 0 0.25 0.25 {}
 T {VCM_B divider, 3 + 1 units of 100 k} 300 1600 0 0 0.4 0.4 {}
 T {Each injection cycle dumps a few tens of fC on VCM_B. We keep it passive with 4 pF of MIM, about 4 mV per dump, recovering with the 75 k source in 300 ns. A buffer can replace it if the disturbance matters.} 300 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RB1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Replicas 0 to 3 track CMT_R and the reference tracks CMT_F. Both taps carry equal loads: CMT_F has copies of the three idle replicas' tap switches, CMT_R a copy of the J-bus tracker. CMT_R, CMT_F and VCM_B must reach the five cells as matched stars.} 0 -400 0 0 0.4 0.4 {}
+T {Replicas 0 to 3 track CMT_R and the reference tracks CMT_F. Both taps carry equal loads, so CMT_F has copies of the three idle replicas' tap switches. The active replica and the reference each connect the J bus to their own tap while they track. CMT_R, CMT_F and VCM_B must reach the five cells as matched stars.} 0 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=CMT_R}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=CMT_F}
 C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=PHI_SH0}
@@ -108,92 +108,6 @@ C {devices/lab_pin.sym} 2300 60 0 0 {name=l58 lab=VCM_B}
 C {devices/lab_pin.sym} 2300 80 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 2300 100 0 0 {name=l60 lab=VDDD}
 
-T {J bus tracks CMT_F with the reference and is released with it} 0 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MJT1P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l61 lab=CMT_F}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l62 lab=EN4}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l63 lab=JMP}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l64 lab=VSSA}
-T {about 10 fF of bus, 1.3 k is enough} 50 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MJT2P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l65 lab=JMP}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l66 lab=PHI_REF}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l67 lab=JP}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l68 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MJT1N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l69 lab=CMT_F}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l70 lab=EN4}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l71 lab=JMN}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l72 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MJT2N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l73 lab=JMN}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l74 lab=PHI_REF}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l75 lab=JN}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l76 lab=VSSA}
-
-T {copy of the J-bus tracker and its bus on CMT_R, so both taps carry the same load} 0 540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MJD1P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l77 lab=CMT_R}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l78 lab=EN4}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l79 lab=DMP}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l80 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=MJD2P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l81 lab=DMP}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l82 lab=PHI_REF}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l83 lab=DJP}
-C {devices/lab_pin.sym} 420 640 0 0 {name=l84 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MJD1N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 610 0 0 {name=l85 lab=CMT_R}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l86 lab=EN4}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l87 lab=DMN}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l88 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MJD2N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 610 0 0 {name=l89 lab=DMN}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l90 lab=PHI_REF}
-C {devices/lab_pin.sym} 1220 670 0 0 {name=l91 lab=DJN}
-C {devices/lab_pin.sym} 1220 640 0 0 {name=l92 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MJB0P W=1 L=0.15 nf=1 mult=5
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 610 0 0 {name=l93 lab=VSSA}
-C {devices/lab_pin.sym} 1580 640 0 0 {name=l94 lab=VSSA}
-C {devices/lab_pin.sym} 1620 670 0 0 {name=l95 lab=DJP}
-C {devices/lab_pin.sym} 1620 640 0 0 {name=l96 lab=VSSA}
-T {the five JOIN sources on the bus, a load only} 1650 670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 640 0 0 {name=MJB0N W=1 L=0.15 nf=1 mult=5
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 610 0 0 {name=l97 lab=VSSA}
-C {devices/lab_pin.sym} 1980 640 0 0 {name=l98 lab=VSSA}
-C {devices/lab_pin.sym} 2020 670 0 0 {name=l99 lab=DJN}
-C {devices/lab_pin.sym} 2020 640 0 0 {name=l100 lab=VSSA}
-
 T {copies of the three idle replicas' tap switches on CMT_R, loading CMT_F alike} 0 780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MTD1P W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,6 +158,55 @@ C {devices/lab_pin.sym} 2020 850 0 0 {name=l121 lab=CMT_F}
 C {devices/lab_pin.sym} 1980 880 0 0 {name=l122 lab=VSSA}
 C {devices/lab_pin.sym} 2020 910 0 0 {name=l123 lab=VSSA}
 C {devices/lab_pin.sym} 2020 880 0 0 {name=l124 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 880 0 0 {name=MJD1P W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 850 0 0 {name=l61 lab=CMT_F}
+C {devices/lab_pin.sym} 2380 880 0 0 {name=l62 lab=VSSA}
+C {devices/lab_pin.sym} 2420 910 0 0 {name=l63 lab=VSSA}
+C {devices/lab_pin.sym} 2420 880 0 0 {name=l64 lab=VSSA}
+T {drawn as M4P of a cell, gate held off} 2450 910 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 880 0 0 {name=MJD1N W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 850 0 0 {name=l65 lab=CMT_F}
+C {devices/lab_pin.sym} 2780 880 0 0 {name=l66 lab=VSSA}
+C {devices/lab_pin.sym} 2820 910 0 0 {name=l67 lab=VSSA}
+C {devices/lab_pin.sym} 2820 880 0 0 {name=l68 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 880 0 0 {name=MJD2P W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 850 0 0 {name=l69 lab=CMT_F}
+C {devices/lab_pin.sym} 3180 880 0 0 {name=l70 lab=VSSA}
+C {devices/lab_pin.sym} 3220 910 0 0 {name=l71 lab=VSSA}
+C {devices/lab_pin.sym} 3220 880 0 0 {name=l72 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 880 0 0 {name=MJD2N W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 850 0 0 {name=l73 lab=CMT_F}
+C {devices/lab_pin.sym} 3580 880 0 0 {name=l74 lab=VSSA}
+C {devices/lab_pin.sym} 3620 910 0 0 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 3620 880 0 0 {name=l76 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 880 0 0 {name=MJD3P W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 850 0 0 {name=l77 lab=CMT_F}
+C {devices/lab_pin.sym} 3980 880 0 0 {name=l78 lab=VSSA}
+C {devices/lab_pin.sym} 4020 910 0 0 {name=l79 lab=VSSA}
+C {devices/lab_pin.sym} 4020 880 0 0 {name=l80 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 880 0 0 {name=MJD3N W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 850 0 0 {name=l81 lab=CMT_F}
+C {devices/lab_pin.sym} 4380 880 0 0 {name=l82 lab=VSSA}
+C {devices/lab_pin.sym} 4420 910 0 0 {name=l83 lab=VSSA}
+C {devices/lab_pin.sym} 4420 880 0 0 {name=l84 lab=VSSA}
 
 T {REF carries copies of the three idle replicas' XFR devices, so REP and REF match} 0 1020 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MXD1 W=2 L=0.15 nf=1 mult=1

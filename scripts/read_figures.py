@@ -14,8 +14,10 @@ FEEDBACK_F = 30e-15
 # EN of the channel under test falls this long after its sampling edge
 EN_AFTER_SAMPLE = 10e-9
 
-# half-width of the window in which the tap slope is taken
-SLOPE_WINDOW = 0.2e-9
+# The cells' own clock edges kick the taps from about 50 ps before t_s, so the tap's slope is taken
+# over a window that ends before them and its level at t_s is extrapolated along it.
+SLOPE_START = 0.5e-9
+SLOPE_END = 0.1e-9
 
 
 class DataError(Exception):
@@ -85,11 +87,12 @@ def tap_record(time, signals, t_s, period):
     """Tap levels, offsets from their mean and slopes at one sampling instant."""
     record = {}
     for name in ("tap_r", "tap_f"):
-        level = value_at(time, signals[name], t_s)
-        before, after = value_at(time, signals[name], [t_s - SLOPE_WINDOW, t_s + SLOPE_WINDOW])
+        before, after = value_at(time, signals[name], [t_s - SLOPE_START, t_s - SLOPE_END])
+        slope = (after - before) / (SLOPE_START - SLOPE_END)
+        level = after + slope * SLOPE_END
         record[name] = level
         record[f"{name}_delta"] = level - mean_over(time, signals[name], t_s - period, t_s + period)
-        record[f"{name}_slope"] = (after - before) / (2 * SLOPE_WINDOW)
+        record[f"{name}_slope"] = slope
     # common mode of the summing nodes after the transfer and the POL/CHOP toggle
     after_transfer = t_s + 0.55 * period
     record["sum_cm"] = value_at(time, (signals["sum_p"] + signals["sum_n"]) / 2, after_transfer)

@@ -1,56 +1,56 @@
-disturb: a channel's held sample with injection on against off, cells active in both
+disturb: a channel's held samples with the detector running against stopped
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/front_end.spice
 
-.param inj_on=1 cells_on=1
+* Stopped until 437.5 ns, then INJ_EN rises halfway between two INJ toggles and the cells'
+* phases start. The tone repeats every 320 ns (7 periods), so each sample of the last two
+* cycles is compared with the sample taken 640 ns earlier, before the detector started. The
+* stopped samples begin at 84 ns to leave out the channels' first track after the operating point.
+.param inj_on=1 cells_on=1 tone=0.2 cycle=160n xfr_len=80n t_first=37.5n t_en=437.5n t_cells=500n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xfe vinp vinn vdda vddd front_end
 
 .control
 save v(xfe.xch0.hp) v(xfe.xch0.hn) v(xfe.xinj.x) v(vinp) v(vinn)
+tran 0.1n 1030n
 
-* every held sample of channel 0 in the last two cycles, 4 ns after its switch opens
+let vheld = v(xfe.xch0.hp) - v(xfe.xch0.hn)
 let nsamp = 16
-let held_a = vector(nsamp)
-let held_b = vector(nsamp)
-let pass = 0
+let shift = 640n
+let dv = vector(nsamp)
 let failed = 0
-repeat 2
-  if pass = 1
-    alterparam inj_on=0
-    reset
+let k = 0
+repeat $&nsamp
+  let ta = 84n + k * 20n
+  let tb = ta + shift
+  let held_a = 1e30
+  let held_b = 1e30
+  meas tran held_a find vheld at=$&ta
+  meas tran held_b find vheld at=$&tb
+  if held_a > 1e29 | held_b > 1e29
+    let failed = 1
   end
-  tran 1n 680n
-  let vheld = v(xfe.xch0.hp) - v(xfe.xch0.hn)
-  let k = 0
-  repeat $&nsamp
-    let th = 40n + 2 * 160n + k * 20n + 4n
-    let held = 1e30
-    meas tran held find vheld at=$&th
-    if held > 1e29
-      let failed = 1
-    end
-    if pass = 0
-      let held_a[k] = held
-    else
-      let held_b[k] = held
-    end
-    let k = k + 1
-  end
-  if pass = 0
-    meas tran x_max max v(xfe.xinj.x)
-    meas tran x_min min v(xfe.xinj.x)
-    let vd = v(vinp) - v(vinn)
-    meas tran vd_max max vd
-    meas tran vd_min min vd
-    echo "log: V(X) $&x_min to $&x_max V, VINP-VINN $&vd_min to $&vd_max V"
-  end
-  let pass = pass + 1
+  let dv[k] = held_b - held_a
+  let k = k + 1
 end
+
+let x_max = 1e30
+let x_min = 1e30
+meas tran x_max max v(xfe.xinj.x) from=600n to=1030n
+meas tran x_min min v(xfe.xinj.x) from=600n to=1030n
+let vd = v(vinp) - v(vinn)
+let vd_max = 1e30
+let vd_min = 1e30
+meas tran vd_max max vd from=600n to=1030n
+meas tran vd_min min vd from=600n to=1030n
+echo "log: V(X) $&x_min to $&x_max V, VINP-VINN $&vd_min to $&vd_max V"
+echo "log: held-sample change per sample (V)"
+print dv
+
 * a failed measure keeps its old value, so a failure withholds the figure
 if failed = 0
-  let dv_held_mv = 1e3 * vecmax(abs(held_a - held_b))
+  let dv_held_mv = 1e3 * vecmax(abs(dv))
   echo "dv_held_mv = $&dv_held_mv"
 else
   echo "error: a held-sample measure failed"

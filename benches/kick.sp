@@ -2,7 +2,7 @@ kick: a channel's held sample with the cells tracking against idle, no injection
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/front_end.spice
 
-.param inj_on=0 cells_on=1
+.param inj_on=0 cells_on=1 tone=0.2 cycle=160n xfr_len=80n t_first=37.5n t_en=5n t_cells=0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xfe vinp vinn vdda vddd front_end

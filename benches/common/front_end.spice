@@ -1,12 +1,14 @@
 * input network, switch array and channels of the detector, with the phases of channel 0 from
-* PWL sources through kit buffers; t_s = 40 ns + n 160 ns. The deck's parameters inj_on and
-* cells_on switch the injection and the cells' phases.
+* pulse and PWL sources through kit gates; t_s = 40 ns + n cycle. The deck's parameters inj_on and
+* cells_on switch the injection and the cells' phases, INJ first rises at t_first (37.5 ns plus
+* a whole number of cycles), INJ_EN at t_en and the cells' phases start at t_cells, cycle is
+* 160 ns fast or 640 ns slow, and xfr_len is the transfer time (80 ns fast, 320 ns slow).
 
 .subckt front_end VINP VINN VDDA VDDD
 
 * input tone, 0.8 Vppd at 21.875 MHz, through 50 ohm
-vinp srcp 0 sin(0 0.2 21.875meg)
-vinn srcn 0 sin(0 -0.2 21.875meg)
+vinp srcp 0 sin(0 {tone} 21.875meg)
+vinn srcn 0 sin(0 {-tone} 21.875meg)
 rsp srcp inp 50
 rsn srcn inn 50
 vcm cm_src 0 0.8
@@ -18,30 +20,41 @@ vphi0 phis0 0 pulse(0 {vdd} 35n 50p 50p 4.95n 20n)
 vphi1 phis1 0 pulse(0 {vdd} 40n 50p 50p 4.95n 20n)
 vphi2 phis2 0 pulse(0 {vdd} 45n 50p 50p 4.95n 20n)
 vphi3 phis3 0 pulse(0 {vdd} 30n 50p 50p 4.95n 20n)
-vphir phisr 0 pulse(0 {vdd} 35n 50p 50p 4.95n 160n)
+vphir phisr 0 pulse(0 {vdd} 35n 50p 50p 4.95n {cycle})
 xck0 phis0 phi_sh0 VDDD 0 clock_driver
 xckr phisr phi_ref VDDD 0 clock_driver
 xck1 phis1 phi_sh1 VDDD 0 clock_driver_light
 xck2 phis2 phi_sh2 VDDD 0 clock_driver_light
 xck3 phis3 phi_sh3 VDDD 0 clock_driver_light
 
-* phases of channel 0 and the reference, fast setting
-vinj injs 0 pulse(0 {vdd*inj_on} 37.5n 50p 50p 159.95n 320n)
-ven ens 0 pulse(0 {vdd*cells_on} 30n 50p 50p 14.95n 160n)
-viso isos 0 pulse(0 {vdd*cells_on} 30n 50p 50p 19.95n 160n)
-vxfr xfrs 0 pulse(0 {vdd*cells_on} 45n 50p 50p 79.95n 160n)
+* phases of channel 0 and the reference: EN and ISO from t_s - 15 ns to t_s + 10 ns, INJ at
+* t_s - 2.5 ns, JOIN and XFR from t_s + 5 ns; the cells' phases start at t_cells
+vinj injs 0 pulse(0 {vdd} {t_first} 50p 50p {cycle-50p} {2*cycle})
+vinjen injens 0 pwl(0 0 {t_en} 0 {t_en+50p} {vdd*inj_on})
+vcells cells_run 0 pwl(0 0 {t_cells} 0 {t_cells+50p} {vdd*cells_on})
+ven ens 0 pulse(0 {vdd} 25n 50p 50p 24.95n {cycle})
+vxfr xfrs 0 pulse(0 {vdd} 45n 50p 50p {xfr_len-50p} {cycle})
 xbinj injs 0 0 VDDD VDDD inj sky130_fd_sc_hd__buf_1
-xben ens 0 0 VDDD VDDD en sky130_fd_sc_hd__buf_1
-xbiso isos 0 0 VDDD VDDD iso sky130_fd_sc_hd__buf_2
-xbxfr xfrs 0 0 VDDD VDDD xfr sky130_fd_sc_hd__buf_1
+xbinjen injens 0 0 VDDD VDDD inj_en sky130_fd_sc_hd__buf_1
+xgen ens cells_run 0 0 VDDD VDDD en sky130_fd_sc_hd__and2_1
+xgiso ens cells_run 0 0 VDDD VDDD iso sky130_fd_sc_hd__and2_2
+xgxfr xfrs cells_run 0 0 VDDD VDDD xfr sky130_fd_sc_hd__and2_1
 
+* the injection network has its own supply branch, so a deck can read its current
+vsupply_inj VDDA vdda_inj 0
 xbias iref 0 pb nb pb_inj nb_inj vocm vcm_b VDDA 0 bias
-xinj inp inn VINP VINN vcm_in inj pb_inj nb_inj VDDA 0 inj_net
-xsw VINP VINN phi_sh0 phi_sh1 phi_sh2 phi_sh3 phi_ref vcm_b
+xinj inp inn VINP VINN cmt_r cmt_f vcm_in vcm_b inj inj_en pb_inj nb_inj vdda_inj 0 inj_net
+xsw cmt_r cmt_f phi_sh0 phi_sh1 phi_sh2 phi_sh3 phi_ref vcm_b
 + en 0 0 0 en iso 0 0 0 iso xfr 0 0 0 xfr xfr 0 0 0 xfr rep ref VDDA 0 VDDD sw_array
 * the integrator's summing nodes, which sit at VCM_B, stand in as 1 k to VCM_B
 rrep rep vcm_b 1k
 rref ref vcm_b 1k
+
+* wire estimates
+cw_vinp VINP 0 15f
+cw_vinn VINN 0 15f
+cw_cmt_r cmt_r 0 10f
+cw_cmt_f cmt_f 0 10f
 
 * four channels, and the reference's dummy channel
 xch0 VINP VINN phi_sh0 VDDD 0 channel_load

@@ -1,10 +1,11 @@
 # disturbance
 
-Each attempt ran `signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`: sixteen held samples of channel 0 with injection on against off.
+Each attempt ran `signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`: sixteen held samples of channel 0 with injection on against off (from 2026-12-20, the detector running against stopped, which adds the cells' kick).
 
 | Date | Design | dv_held_mv |
 |---|---|---|
 | 2026-12-19 | plain NMOS channel switch, top-plate sampled | 16.7 |
 | 2026-12-19 | channel sampled on its bottom plate, input switch 0.1 ns later | 43.2 |
+| 2026-12-20 | second revision front end (taps, R_CM 1.38 MΩ, 100 mV step at VIN), bootstrapped channel switch lifted by a follower, running detector against stopped in one transient | 0.65 |
 
-The channel's NMOS input switch changes its bandwidth with the injected common mode in both. The limit is 0.4 mV. The row stays open.
+The channel's NMOS input switch changes its bandwidth with the injected common mode in the first two. In the third the changes follow the tone and stay under 0.65 mV. The injection and the cells' kick have not yet been run apart, and the likely cause is the common-mode dependence left in the follower-lifted switch, whose gate drive is only about 0.8 V. The limit is 0.4 mV. The row stays open.

@@ -3,6 +3,7 @@ detect_fast: whole detector, fast setting, reads at +2 ps and -2 ps with the inp
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -3,6 +3,7 @@ zero_fast: whole detector, fast setting, reads at 0 ps and +2 ps in one transien
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

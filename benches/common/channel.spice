@@ -56,6 +56,12 @@ XSB BP PHI CMREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 VCMREF CMREF_SRC VSS 0.45
 RCMREF CMREF_SRC CMREF 20
+* The plates hold a sample at the input's level from the start: without a DC path the operating
+* point leaves them at 0 V, and the first track drags the input common mode down by about 90 mV,
+* which then takes the input network's 20 us time constant to recover.
+RHP HP VINP 1G
+RHN HN VINN 1G
+RBP BP CMREF 1G
 .ends
 
 * Inverter of one multi-finger pair, standing in for a kit inverter of the same widths

@@ -3,6 +3,7 @@ dr18_no_injection: whole detector, fast, injection parked and no tone: the read 
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

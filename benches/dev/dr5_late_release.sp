@@ -3,6 +3,7 @@ dr5_late_release: detect_fast with rst_n released one main clock later
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

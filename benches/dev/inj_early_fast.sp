@@ -3,6 +3,7 @@ inj_early_fast: detect_fast with INJ 0.3 ns earlier against t_s
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

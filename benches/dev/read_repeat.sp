@@ -3,6 +3,7 @@ read_repeat: whole detector, fast, two frames at +2 ps with the tone
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/initial.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

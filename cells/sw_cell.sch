@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=CK}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VCM_B}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l11 lab=VSSA}
 T {W L = 6 um2 for threshold matching} 50 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSD W=20 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSD W=3 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l12 lab=W}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l13 lab=CKB}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l14 lab=W}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l15 lab=VSSA}
-T {half-size dummy} 450 230 0 0 0.25 0.25 {}
+T {small dummy: with B floating most of MS's charge leaves through VCM_B} 450 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -132,24 +132,6 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l49 lab=CKB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l50 lab=TP}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l51 lab=VSSA}
 T {half-size dummy on the top} 850 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M3P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l88 lab=MJP}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l89 lab=CKD}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l90 lab=JP}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l91 lab=VSSA}
-T {J bus tracks the tap with the tops and is released with them; about 10 fF, so small} 1250 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M4P W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l96 lab=TAP}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l97 lab=EN}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l98 lab=MJP}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l99 lab=VSSA}
-T {own tap switch, so an idle cell's clock can't reach the bus} 1650 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M1N W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,22 +157,6 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l61 lab=CKB}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l62 lab=TN}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l63 lab=VSSA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M3N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l92 lab=MJN}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l93 lab=CKD}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l94 lab=JN}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l95 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M4N W=2 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l100 lab=TAP}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l101 lab=EN}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l102 lab=MJN}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l103 lab=VSSA}
 T {join of the tops, P to P and N to N} 0 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MJP W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

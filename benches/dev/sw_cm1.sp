@@ -50,7 +50,6 @@ con outn 0 100f
 .ic v(xsw.x1.tp)={vdd/4} v(xsw.x1.tn)={vdd/4} v(xsw.x1.b)={vdd/4} v(xsw.x1.w)={vdd/4}
 .ic v(xsw.x4.tp)={vdd/4} v(xsw.x4.tn)={vdd/4} v(xsw.x4.b)={vdd/4} v(xsw.x4.w)={vdd/4}
 .ic v(xsw.x1.mp)={vdd/4} v(xsw.x1.mn)={vdd/4} v(xsw.x4.mp)={vdd/4} v(xsw.x4.mn)={vdd/4}
-.ic v(xsw.x1.mjp)={vdd/4} v(xsw.x1.mjn)={vdd/4} v(xsw.x4.mjp)={vdd/4} v(xsw.x4.mjn)={vdd/4}
 .ic v(xsw.jp)={vdd/4} v(xsw.jn)={vdd/4}
 
 .control

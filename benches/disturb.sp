@@ -2,11 +2,11 @@ disturb: a channel's held samples with the detector running against stopped
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/front_end.spice
 
-* Stopped until 437.5 ns, then INJ_EN rises halfway between two INJ toggles and the cells'
-* phases start. The tone repeats every 320 ns (7 periods), so each sample of the last two
+* Stopped until 500 ns, then INJ_EN rises and the cells' phases start in the same cycle, as the
+* sequencer starts them. The tone repeats every 320 ns (7 periods), so each sample of the last two
 * cycles is compared with the sample taken 640 ns earlier, before the detector started. The
 * stopped samples begin at 84 ns to leave out the channels' first track after the operating point.
-.param inj_on=1 cells_on=1 tone=0.2 cycle=160n xfr_len=80n t_first=37.5n t_en=437.5n t_cells=500n
+.param inj_on=1 cells_on=1 tone=0.2 cycle=160n xfr_len=80n t_first=37.5n t_en=500n t_cells=500n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xfe vinp vinn vdda vddd front_end

@@ -144,7 +144,8 @@ C {devices/lab_pin.sym} 780 1100 0 0 {name=l70 lab=VSSA}
 T {R_L 5 k, ties the taps' DC in 10 ns} 850 1090 0 0 0.25 0.25 {}
 T {Driver} 0 1300 0 0 0.4 0.4 {}
 T {With INJ_EN low both switches are open and D is parked at mid-supply, so the first step after INJ_EN rises is half a step.} 0 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP_I1 W=2 L=0.15 nf=1 mult=1
+T {The ramp starts on INJ delayed by R_DLY C_DLY, so its midpoint falls on t_s. Between an INJ edge and the delayed one the current that is about to drive D runs into a dump switch instead, so its drain node already sits at its driving level when it is steered onto D.} 0 1380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP_I1 W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,8 +153,8 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l72 lab=INJ}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l73 lab=N1}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l74 lab=VDDA}
-T {input, small load on INJ} 50 1490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=MN_I1 W=1 L=0.15 nf=1 mult=1
+T {input, drives R_DLY, about 5 percent of it} 50 1490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=MN_I1 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -162,25 +163,16 @@ C {devices/lab_pin.sym} -20 1650 0 0 {name=l76 lab=INJ}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l77 lab=VSSA}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l78 lab=VSSA}
 T {input} 50 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MP_I2 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l79 lab=VDDA}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l80 lab=N1}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l81 lab=N2}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l82 lab=VDDA}
-T {long channel for delay} 450 1490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1650 0 0 {name=MN_I2 W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1620 0 0 {name=l83 lab=N2}
-C {devices/lab_pin.sym} 380 1650 0 0 {name=l84 lab=N1}
-C {devices/lab_pin.sym} 420 1680 0 0 {name=l85 lab=VSSA}
-C {devices/lab_pin.sym} 420 1650 0 0 {name=l86 lab=VSSA}
-T {long channel for delay} 450 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP_I3 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=71 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l79 lab=N1}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l80 lab=N2}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l81 lab=VSSA}
+T {33 k, sets the ramp's delay with C_DLY} 450 1490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1650 0 0 {name=C_DLY model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1620 0 0 {name=l83 lab=N2}
+C {devices/lab_pin.sym} 400 1680 0 0 {name=l84 lab=VSSA}
+T {30 fF, about 8 times the load of MP_I3 and MN_I3} 450 1640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP_I3 W=1.6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -188,8 +180,8 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l87 lab=VDDA}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l88 lab=N2}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l89 lab=N3}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l90 lab=VDDA}
-T {long channel for delay} 850 1490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1650 0 0 {name=MN_I3 W=1 L=0.5 nf=1 mult=1
+T {threshold near mid-supply, equal delays both ways} 850 1490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1650 0 0 {name=MN_I3 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -197,7 +189,7 @@ C {devices/lab_pin.sym} 820 1620 0 0 {name=l91 lab=N3}
 C {devices/lab_pin.sym} 780 1650 0 0 {name=l92 lab=N2}
 C {devices/lab_pin.sym} 820 1680 0 0 {name=l93 lab=VSSA}
 C {devices/lab_pin.sym} 820 1650 0 0 {name=l94 lab=VSSA}
-T {long channel for delay} 850 1640 0 0 0.25 0.25 {}
+T {as MP_I3} 850 1640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MP_I4 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,7 +198,7 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l95 lab=VDDA}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l96 lab=N3}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l97 lab=N4}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l98 lab=VDDA}
-T {sharpens the delayed edge} 1250 1490 0 0 0.25 0.25 {}
+T {complement for the dump gates} 1250 1490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1650 0 0 {name=MN_I4 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,7 +207,7 @@ C {devices/lab_pin.sym} 1220 1620 0 0 {name=l99 lab=N4}
 C {devices/lab_pin.sym} 1180 1650 0 0 {name=l100 lab=N3}
 C {devices/lab_pin.sym} 1220 1680 0 0 {name=l101 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1650 0 0 {name=l102 lab=VSSA}
-T {sharpens the delayed edge} 1250 1640 0 0 0.25 0.25 {}
+T {complement for the dump gates} 1250 1640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MP_EN W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,7 +232,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l111 lab=VDDA}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l112 lab=N4}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l112 lab=N3}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l113 lab=UA}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l114 lab=VDDA}
 T {NAND} 50 1890 0 0 0.25 0.25 {}
@@ -258,7 +250,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2020 0 0 {name=l119 lab=UA}
-C {devices/lab_pin.sym} -20 2050 0 0 {name=l120 lab=N4}
+C {devices/lab_pin.sym} -20 2050 0 0 {name=l120 lab=N3}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l121 lab=UM}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l122 lab=VSSA}
 T {NAND, INJ input next to the output} 50 2040 0 0 0.25 0.25 {}
@@ -322,7 +314,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l147 lab=DM}
-C {devices/lab_pin.sym} 380 2300 0 0 {name=l148 lab=N4}
+C {devices/lab_pin.sym} 380 2300 0 0 {name=l148 lab=N3}
 C {devices/lab_pin.sym} 420 2330 0 0 {name=l149 lab=DA}
 C {devices/lab_pin.sym} 420 2300 0 0 {name=l150 lab=VDDA}
 T {NOR, INJ input next to the output} 450 2290 0 0 0.25 0.25 {}
@@ -331,7 +323,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2420 0 0 {name=l151 lab=DA}
-C {devices/lab_pin.sym} -20 2450 0 0 {name=l152 lab=N4}
+C {devices/lab_pin.sym} -20 2450 0 0 {name=l152 lab=N3}
 C {devices/lab_pin.sym} 20 2480 0 0 {name=l153 lab=VSSA}
 C {devices/lab_pin.sym} 20 2450 0 0 {name=l154 lab=VSSA}
 T {NOR} 50 2440 0 0 0.25 0.25 {}
@@ -380,6 +372,188 @@ C {devices/lab_pin.sym} 1180 2450 0 0 {name=l172 lab=DB}
 C {devices/lab_pin.sym} 1220 2480 0 0 {name=l173 lab=VSSA}
 C {devices/lab_pin.sym} 1220 2450 0 0 {name=l174 lab=VSSA}
 T {drives the 24 um switch gate} 1250 2440 0 0 0.25 0.25 {}
+T {Source dump gate: NAND of INJ, the delayed INJ's complement and INJ_EN, then two inverters} 1600 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1900 0 0 {name=MP_VA1 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1870 0 0 {name=l225 lab=VDDA}
+C {devices/lab_pin.sym} 1580 1900 0 0 {name=l226 lab=INJ}
+C {devices/lab_pin.sym} 1620 1930 0 0 {name=l227 lab=VA}
+C {devices/lab_pin.sym} 1620 1900 0 0 {name=l228 lab=VDDA}
+T {NAND3} 1650 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1900 0 0 {name=MP_VA2 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1870 0 0 {name=l229 lab=VDDA}
+C {devices/lab_pin.sym} 1980 1900 0 0 {name=l230 lab=N4}
+C {devices/lab_pin.sym} 2020 1930 0 0 {name=l231 lab=VA}
+C {devices/lab_pin.sym} 2020 1900 0 0 {name=l232 lab=VDDA}
+T {NAND3} 2050 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1900 0 0 {name=MP_VA3 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1870 0 0 {name=l233 lab=VDDA}
+C {devices/lab_pin.sym} 2380 1900 0 0 {name=l234 lab=INJ_EN}
+C {devices/lab_pin.sym} 2420 1930 0 0 {name=l235 lab=VA}
+C {devices/lab_pin.sym} 2420 1900 0 0 {name=l236 lab=VDDA}
+T {NAND3} 2450 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2050 0 0 {name=MN_VA1 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2020 0 0 {name=l237 lab=VA}
+C {devices/lab_pin.sym} 1580 2050 0 0 {name=l238 lab=INJ}
+C {devices/lab_pin.sym} 1620 2080 0 0 {name=l239 lab=VM1}
+C {devices/lab_pin.sym} 1620 2050 0 0 {name=l240 lab=VSSA}
+T {NAND3, stack of three, INJ next to the output} 1650 2040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2050 0 0 {name=MN_VA2 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2020 0 0 {name=l241 lab=VM1}
+C {devices/lab_pin.sym} 1980 2050 0 0 {name=l242 lab=N4}
+C {devices/lab_pin.sym} 2020 2080 0 0 {name=l243 lab=VM2}
+C {devices/lab_pin.sym} 2020 2050 0 0 {name=l244 lab=VSSA}
+T {NAND3} 2050 2040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2050 0 0 {name=MN_VA3 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2020 0 0 {name=l245 lab=VM2}
+C {devices/lab_pin.sym} 2380 2050 0 0 {name=l246 lab=INJ_EN}
+C {devices/lab_pin.sym} 2420 2080 0 0 {name=l247 lab=VSSA}
+C {devices/lab_pin.sym} 2420 2050 0 0 {name=l248 lab=VSSA}
+T {NAND3} 2450 2040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1900 0 0 {name=MP_V1 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1870 0 0 {name=l249 lab=VDDA}
+C {devices/lab_pin.sym} 2780 1900 0 0 {name=l250 lab=VA}
+C {devices/lab_pin.sym} 2820 1930 0 0 {name=l251 lab=VB}
+C {devices/lab_pin.sym} 2820 1900 0 0 {name=l252 lab=VDDA}
+T {taper x2} 2850 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2050 0 0 {name=MN_V1 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2020 0 0 {name=l253 lab=VB}
+C {devices/lab_pin.sym} 2780 2050 0 0 {name=l254 lab=VA}
+C {devices/lab_pin.sym} 2820 2080 0 0 {name=l255 lab=VSSA}
+C {devices/lab_pin.sym} 2820 2050 0 0 {name=l256 lab=VSSA}
+T {taper x2} 2850 2040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1900 0 0 {name=MP_V2 W=12 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1870 0 0 {name=l257 lab=VDDA}
+C {devices/lab_pin.sym} 3180 1900 0 0 {name=l258 lab=VB}
+C {devices/lab_pin.sym} 3220 1930 0 0 {name=l259 lab=GVU}
+C {devices/lab_pin.sym} 3220 1900 0 0 {name=l260 lab=VDDA}
+T {as MP_U2} 3250 1890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2050 0 0 {name=MN_V2 W=6 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 2020 0 0 {name=l261 lab=GVU}
+C {devices/lab_pin.sym} 3180 2050 0 0 {name=l262 lab=VB}
+C {devices/lab_pin.sym} 3220 2080 0 0 {name=l263 lab=VSSA}
+C {devices/lab_pin.sym} 3220 2050 0 0 {name=l264 lab=VSSA}
+T {turns the source dump on, as MN_U2} 3250 2040 0 0 0.25 0.25 {}
+T {Sink dump gate: NOR of INJ, the delayed INJ's complement and EN_B, then two inverters} 1600 2200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2300 0 0 {name=MP_WA1 W=6 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2270 0 0 {name=l265 lab=WM1}
+C {devices/lab_pin.sym} 1580 2300 0 0 {name=l266 lab=INJ}
+C {devices/lab_pin.sym} 1620 2330 0 0 {name=l267 lab=WA}
+C {devices/lab_pin.sym} 1620 2300 0 0 {name=l268 lab=VDDA}
+T {NOR3, stack of three at three times the width, INJ next to the output} 1650 2290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2300 0 0 {name=MP_WA2 W=6 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2270 0 0 {name=l269 lab=WM2}
+C {devices/lab_pin.sym} 1980 2300 0 0 {name=l270 lab=N4}
+C {devices/lab_pin.sym} 2020 2330 0 0 {name=l271 lab=WM1}
+C {devices/lab_pin.sym} 2020 2300 0 0 {name=l272 lab=VDDA}
+T {NOR3} 2050 2290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2300 0 0 {name=MP_WA3 W=6 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2270 0 0 {name=l273 lab=VDDA}
+C {devices/lab_pin.sym} 2380 2300 0 0 {name=l274 lab=EN_B}
+C {devices/lab_pin.sym} 2420 2330 0 0 {name=l275 lab=WM2}
+C {devices/lab_pin.sym} 2420 2300 0 0 {name=l276 lab=VDDA}
+T {NOR3} 2450 2290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2450 0 0 {name=MN_WA1 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2420 0 0 {name=l277 lab=WA}
+C {devices/lab_pin.sym} 1580 2450 0 0 {name=l278 lab=INJ}
+C {devices/lab_pin.sym} 1620 2480 0 0 {name=l279 lab=VSSA}
+C {devices/lab_pin.sym} 1620 2450 0 0 {name=l280 lab=VSSA}
+T {NOR3} 1650 2440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2450 0 0 {name=MN_WA2 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2420 0 0 {name=l281 lab=WA}
+C {devices/lab_pin.sym} 1980 2450 0 0 {name=l282 lab=N4}
+C {devices/lab_pin.sym} 2020 2480 0 0 {name=l283 lab=VSSA}
+C {devices/lab_pin.sym} 2020 2450 0 0 {name=l284 lab=VSSA}
+T {NOR3} 2050 2440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2450 0 0 {name=MN_WA3 W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2420 0 0 {name=l285 lab=WA}
+C {devices/lab_pin.sym} 2380 2450 0 0 {name=l286 lab=EN_B}
+C {devices/lab_pin.sym} 2420 2480 0 0 {name=l287 lab=VSSA}
+C {devices/lab_pin.sym} 2420 2450 0 0 {name=l288 lab=VSSA}
+T {NOR3} 2450 2440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2300 0 0 {name=MP_W1 W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2270 0 0 {name=l289 lab=VDDA}
+C {devices/lab_pin.sym} 2780 2300 0 0 {name=l290 lab=WA}
+C {devices/lab_pin.sym} 2820 2330 0 0 {name=l291 lab=WB}
+C {devices/lab_pin.sym} 2820 2300 0 0 {name=l292 lab=VDDA}
+T {taper x2} 2850 2290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2450 0 0 {name=MN_W1 W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2420 0 0 {name=l293 lab=WB}
+C {devices/lab_pin.sym} 2780 2450 0 0 {name=l294 lab=WA}
+C {devices/lab_pin.sym} 2820 2480 0 0 {name=l295 lab=VSSA}
+C {devices/lab_pin.sym} 2820 2450 0 0 {name=l296 lab=VSSA}
+T {taper x2} 2850 2440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 2300 0 0 {name=MP_W2 W=6 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 2270 0 0 {name=l297 lab=VDDA}
+C {devices/lab_pin.sym} 3180 2300 0 0 {name=l298 lab=WB}
+C {devices/lab_pin.sym} 3220 2330 0 0 {name=l299 lab=GVD}
+C {devices/lab_pin.sym} 3220 2300 0 0 {name=l300 lab=VDDA}
+T {turns the sink dump on, as MP_D2} 3250 2290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2450 0 0 {name=MN_W2 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 2420 0 0 {name=l301 lab=GVD}
+C {devices/lab_pin.sym} 3180 2450 0 0 {name=l302 lab=WB}
+C {devices/lab_pin.sym} 3220 2480 0 0 {name=l303 lab=VSSA}
+C {devices/lab_pin.sym} 3220 2450 0 0 {name=l304 lab=VSSA}
+T {as MN_D2} 3250 2440 0 0 0.25 0.25 {}
 T {Local bias. A low-overdrive copy of PB_INJ and NB_INJ keeps the source and sink saturated to within about 0.25 V of the rails.} 0 2600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MN_BP W=2 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -398,7 +572,7 @@ C {devices/lab_pin.sym} 420 2670 0 0 {name=l179 lab=VDDA}
 C {devices/lab_pin.sym} 380 2700 0 0 {name=l180 lab=PBL}
 C {devices/lab_pin.sym} 420 2730 0 0 {name=l181 lab=PBL}
 C {devices/lab_pin.sym} 420 2700 0 0 {name=l182 lab=VDDA}
-T {diode, 1/123 of the source} 450 2690 0 0 0.25 0.25 {}
+T {diode, 1/99 of the source} 450 2690 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2700 0 0 {name=CPBL model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2670 0 0 {name=l183 lab=PBL}
 C {devices/lab_pin.sym} 800 2730 0 0 {name=l184 lab=VDDA}
@@ -420,13 +594,13 @@ C {devices/lab_pin.sym} 420 2870 0 0 {name=l189 lab=NBL}
 C {devices/lab_pin.sym} 380 2900 0 0 {name=l190 lab=NBL}
 C {devices/lab_pin.sym} 420 2930 0 0 {name=l191 lab=VSSA}
 C {devices/lab_pin.sym} 420 2900 0 0 {name=l192 lab=VSSA}
-T {diode, 1/123 of the sink} 450 2890 0 0 0.25 0.25 {}
+T {diode, 1/90 of the sink} 450 2890 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2900 0 0 {name=CNBL model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2870 0 0 {name=l193 lab=NBL}
 C {devices/lab_pin.sym} 800 2930 0 0 {name=l194 lab=VSSA}
 T {2 pF, holds NBL through the pull-down's kick} 850 2890 0 0 0.25 0.25 {}
-T {Current-starved output stage, 1.23 mA each way} 0 3100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MP_SRC W=492 L=0.5 nf=82 mult=1
+T {Current-starved output stage, about 1.3 mA each way, sink trimmed to the source's current at tt} 0 3100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MP_SRC W=396 L=0.5 nf=66 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -453,7 +627,7 @@ C {devices/lab_pin.sym} -20 3600 0 0 {name=l204 lab=GDN}
 C {devices/lab_pin.sym} 20 3630 0 0 {name=l205 lab=PD}
 C {devices/lab_pin.sym} 20 3600 0 0 {name=l206 lab=VSSA}
 T {switch, about 50 mV drop} 50 3590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MN_SRC W=246 L=0.5 nf=41 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MN_SRC W=180 L=0.5 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -462,6 +636,24 @@ C {devices/lab_pin.sym} -20 3800 0 0 {name=l208 lab=NBL}
 C {devices/lab_pin.sym} 20 3830 0 0 {name=l209 lab=VSSA}
 C {devices/lab_pin.sym} 20 3800 0 0 {name=l210 lab=VSSA}
 T {sink, sets the falling slope} 50 3790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3400 0 0 {name=MP_DU W=60 L=0.15 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 0 {name=l305 lab=PU}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l306 lab=GVU}
+C {devices/lab_pin.sym} 420 3430 0 0 {name=l307 lab=VSSA}
+C {devices/lab_pin.sym} 420 3400 0 0 {name=l308 lab=VDDA}
+T {source dump, equal to MP_SW so PU holds its level} 450 3390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=MN_DD W=24 L=0.15 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3570 0 0 {name=l309 lab=VDDA}
+C {devices/lab_pin.sym} 380 3600 0 0 {name=l310 lab=GVD}
+C {devices/lab_pin.sym} 420 3630 0 0 {name=l311 lab=PD}
+C {devices/lab_pin.sym} 420 3600 0 0 {name=l312 lab=VSSA}
+T {sink dump, equal to MN_SW so PD holds its level} 450 3590 0 0 0.25 0.25 {}
 T {Park at mid-supply while INJ_EN is low, 1.8 uA} 800 3100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3200 0 0 {name=MP_PK W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

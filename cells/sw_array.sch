@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} -100 -20 0 0 {name=l6 lab=XFR0}
 C {devices/lab_pin.sym} 100 -120 0 1 {name=l7 lab=REP}
 C {devices/lab_pin.sym} 100 -100 0 1 {name=l8 lab=JP}
 C {devices/lab_pin.sym} 100 -80 0 1 {name=l9 lab=JN}
-C {devices/lab_pin.sym} -100 60 0 0 {name=l10 lab=VCM_R}
+C {devices/lab_pin.sym} -100 60 0 0 {name=l10 lab=VCM_B}
 C {devices/lab_pin.sym} -100 80 0 0 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} -100 100 0 0 {name=l12 lab=VDDD}
 C {sw_cell.sym} 600 0 0 0 {name=x1}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 500 -20 0 0 {name=l18 lab=XFR1}
 C {devices/lab_pin.sym} 700 -120 0 1 {name=l19 lab=REP}
 C {devices/lab_pin.sym} 700 -100 0 1 {name=l20 lab=JP}
 C {devices/lab_pin.sym} 700 -80 0 1 {name=l21 lab=JN}
-C {devices/lab_pin.sym} 500 60 0 0 {name=l22 lab=VCM_R}
+C {devices/lab_pin.sym} 500 60 0 0 {name=l22 lab=VCM_B}
 C {devices/lab_pin.sym} 500 80 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l24 lab=VDDD}
 C {sw_cell.sym} 1200 0 0 0 {name=x2}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1100 -20 0 0 {name=l30 lab=XFR2}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=l31 lab=REP}
 C {devices/lab_pin.sym} 1300 -100 0 1 {name=l32 lab=JP}
 C {devices/lab_pin.sym} 1300 -80 0 1 {name=l33 lab=JN}
-C {devices/lab_pin.sym} 1100 60 0 0 {name=l34 lab=VCM_R}
+C {devices/lab_pin.sym} 1100 60 0 0 {name=l34 lab=VCM_B}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1100 100 0 0 {name=l36 lab=VDDD}
 C {sw_cell.sym} 1800 0 0 0 {name=x3}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1700 -20 0 0 {name=l42 lab=XFR3}
 C {devices/lab_pin.sym} 1900 -120 0 1 {name=l43 lab=REP}
 C {devices/lab_pin.sym} 1900 -100 0 1 {name=l44 lab=JP}
 C {devices/lab_pin.sym} 1900 -80 0 1 {name=l45 lab=JN}
-C {devices/lab_pin.sym} 1700 60 0 0 {name=l46 lab=VCM_R}
+C {devices/lab_pin.sym} 1700 60 0 0 {name=l46 lab=VCM_B}
 C {devices/lab_pin.sym} 1700 80 0 0 {name=l47 lab=VSSA}
 C {devices/lab_pin.sym} 1700 100 0 0 {name=l48 lab=VDDD}
 
@@ -104,25 +104,7 @@ C {devices/lab_pin.sym} 2300 -20 0 0 {name=l54 lab=XFR4}
 C {devices/lab_pin.sym} 2500 -120 0 1 {name=l55 lab=REF}
 C {devices/lab_pin.sym} 2500 -100 0 1 {name=l56 lab=JP}
 C {devices/lab_pin.sym} 2500 -80 0 1 {name=l57 lab=JN}
-C {devices/lab_pin.sym} 2300 60 0 0 {name=l58 lab=VCM_F}
-
-T {Each side samples against its own reference. A shared VCM_B would carry one cell's sampling-switch charge into the other cell's sample a few ps later, as a shared tap would.} 3000 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=RVR W=1.41 L=44 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l149 lab=VCM_B}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l150 lab=VCM_R}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l151 lab=VSSA}
-T {10 k: 30 ns with the decoupling, long against the edges} 3050 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=CVR model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 -30 0 0 {name=l152 lab=VCM_R}
-C {devices/lab_pin.sym} 3400 30 0 0 {name=l153 lab=VSSA}
-T {3 pF: 40 fC of switch charge moves it 13 mV} 3450 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=RVF W=1.41 L=44 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 170 0 0 {name=l154 lab=VCM_B}
-C {devices/lab_pin.sym} 3000 230 0 0 {name=l155 lab=VCM_F}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l156 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CVF model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 170 0 0 {name=l157 lab=VCM_F}
-C {devices/lab_pin.sym} 3400 230 0 0 {name=l158 lab=VSSA}
+C {devices/lab_pin.sym} 2300 60 0 0 {name=l58 lab=VCM_B}
 C {devices/lab_pin.sym} 2300 80 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 2300 100 0 0 {name=l60 lab=VDDD}
 

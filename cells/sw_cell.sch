@@ -31,6 +31,15 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l5 lab=CK}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l6 lab=CKD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=VSSA}
 T {gate RC of the track switches: they open 20 to 30 ps after MS} 850 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RVL W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l104 lab=VCM_B}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l105 lab=VL}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l106 lab=VSSA}
+T {1 k: 2 ns with CVL, so the last clock's kick is gone by the next sample} 1650 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CVL model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l107 lab=VL}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l108 lab=VSSA}
+T {local sampling reference, 2 pF: the other cell's edge can't reach it within ps} 2050 -10 0 0 0.25 0.25 {}
 
 T {bottom-plate sampling} 0 120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS W=40 L=0.15 nf=8 mult=1
@@ -39,7 +48,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l8 lab=W}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=CK}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VCM_B}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VL}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l11 lab=VSSA}
 T {W L = 6 um2 for threshold matching} 50 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSD W=3 L=0.15 nf=1 mult=1

@@ -26,11 +26,33 @@ T {50 fF, a tenth of the channel} 50 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CN model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 lab=TN}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l4 lab=B}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RCK W=0.69 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l5 lab=CK}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l6 lab=CKD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=VSSA}
-T {gate RC of the track switches: they open 20 to 30 ps after MS} 850 -10 0 0 0.25 0.25 {}
+T {track-switch gate: the clock passes only while EN is high, through a gate whose resistance and the switches' gates delay it by 25 ps, so the switches open after MS and stay open through the transfer} 800 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MTGN W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l5 lab=CK}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l7 lab=CKD}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l109 lab=VSSA}
+T {sets the 25 ps with the track gates} 850 -70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MTGP W=8 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l110 lab=CK}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l111 lab=ENB}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l112 lab=CKD}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l113 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MPD W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=l114 lab=CKD}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l115 lab=ENB}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=l116 lab=VSSA}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=l117 lab=VSSA}
+T {holds the track gates off while EN is low} 1650 -70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RVL W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l104 lab=VCM_B}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l105 lab=VL}
@@ -51,32 +73,49 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=CK}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VL}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l11 lab=VSSA}
 T {W L = 6 um2 for threshold matching} 50 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSD W=3 L=0.15 nf=1 mult=1
+T {No dummy on W: B floats when MS opens, so its charge leaves through VL, and a dummy here would read the tops' motion in the track window, where the other cell's edge arrives.} 400 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MWC W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l12 lab=W}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l13 lab=CKB}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l14 lab=W}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l13 lab=ISOB}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l14 lab=VL}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l15 lab=VSSA}
-T {small dummy: with B floating most of MS's charge leaves through VCM_B} 450 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1
+T {holds W while ISO is open, so the later clock pulses can't swing it against B} 450 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MDIP W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l16 lab=VDDD}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l17 lab=CK}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l18 lab=CKB}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l17 lab=CKD}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l18 lab=CKDB}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l19 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MCKN W=0.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MDIN W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l20 lab=CKB}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l21 lab=CK}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l20 lab=CKDB}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l21 lab=CKD}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l22 lab=VSSA}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l23 lab=VSSA}
-T {dummy clock} 1250 230 0 0 0.25 0.25 {}
+T {drives the top dummies} 1250 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MEIP W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l118 lab=VDDD}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l119 lab=EN}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l120 lab=ENB}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l121 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MEIN W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l122 lab=ENB}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l123 lab=EN}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l124 lab=VSSA}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l125 lab=VSSA}
 
 T {isolation of B from the sampling switch} 0 320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MI W=10 L=0.15 nf=2 mult=1
@@ -137,7 +176,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l48 lab=TP}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l49 lab=CKB}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l49 lab=CKDB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l50 lab=TP}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l51 lab=VSSA}
 T {half-size dummy on the top} 850 630 0 0 0.25 0.25 {}
@@ -162,7 +201,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l60 lab=TN}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l61 lab=CKB}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l61 lab=CKDB}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l62 lab=TN}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l63 lab=VSSA}
 

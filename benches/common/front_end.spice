@@ -79,13 +79,13 @@ xchr vcm_in vcm_in phi_ref VDDD 0 channel_load
 * The operating point leaves the cells' plates, mid nodes and J bus near 0 V, where nothing holds
 * them, and the first track would pull each tap down for the rest of the run. They start at VCM_B.
 .ic v(xfe.xsw.x0.tp)={vdd/4} v(xfe.xsw.x0.tn)={vdd/4} v(xfe.xsw.x0.b)={vdd/4} v(xfe.xsw.x0.w)={vdd/4}
-.ic v(xfe.xsw.x0.mp)={vdd/4} v(xfe.xsw.x0.mn)={vdd/4} v(xfe.xsw.x0.mjp)={vdd/4} v(xfe.xsw.x0.mjn)={vdd/4}
+.ic v(xfe.xsw.x0.mp)={vdd/4} v(xfe.xsw.x0.mn)={vdd/4}
 .ic v(xfe.xsw.x1.tp)={vdd/4} v(xfe.xsw.x1.tn)={vdd/4} v(xfe.xsw.x1.b)={vdd/4} v(xfe.xsw.x1.w)={vdd/4}
-.ic v(xfe.xsw.x1.mp)={vdd/4} v(xfe.xsw.x1.mn)={vdd/4} v(xfe.xsw.x1.mjp)={vdd/4} v(xfe.xsw.x1.mjn)={vdd/4}
+.ic v(xfe.xsw.x1.mp)={vdd/4} v(xfe.xsw.x1.mn)={vdd/4}
 .ic v(xfe.xsw.x2.tp)={vdd/4} v(xfe.xsw.x2.tn)={vdd/4} v(xfe.xsw.x2.b)={vdd/4} v(xfe.xsw.x2.w)={vdd/4}
-.ic v(xfe.xsw.x2.mp)={vdd/4} v(xfe.xsw.x2.mn)={vdd/4} v(xfe.xsw.x2.mjp)={vdd/4} v(xfe.xsw.x2.mjn)={vdd/4}
+.ic v(xfe.xsw.x2.mp)={vdd/4} v(xfe.xsw.x2.mn)={vdd/4}
 .ic v(xfe.xsw.x3.tp)={vdd/4} v(xfe.xsw.x3.tn)={vdd/4} v(xfe.xsw.x3.b)={vdd/4} v(xfe.xsw.x3.w)={vdd/4}
-.ic v(xfe.xsw.x3.mp)={vdd/4} v(xfe.xsw.x3.mn)={vdd/4} v(xfe.xsw.x3.mjp)={vdd/4} v(xfe.xsw.x3.mjn)={vdd/4}
+.ic v(xfe.xsw.x3.mp)={vdd/4} v(xfe.xsw.x3.mn)={vdd/4}
 .ic v(xfe.xsw.x4.tp)={vdd/4} v(xfe.xsw.x4.tn)={vdd/4} v(xfe.xsw.x4.b)={vdd/4} v(xfe.xsw.x4.w)={vdd/4}
-.ic v(xfe.xsw.x4.mp)={vdd/4} v(xfe.xsw.x4.mn)={vdd/4} v(xfe.xsw.x4.mjp)={vdd/4} v(xfe.xsw.x4.mjn)={vdd/4}
+.ic v(xfe.xsw.x4.mp)={vdd/4} v(xfe.xsw.x4.mn)={vdd/4}
 .ic v(xfe.xsw.jp)={vdd/4} v(xfe.xsw.jn)={vdd/4}

@@ -58,7 +58,7 @@ con outn 0 100f
 .ic v(xsw.jp)={vdd/4} v(xsw.jn)={vdd/4}
 
 .control
-save v(xsw.x4.b) v(xsw.x4.tp) v(xsw.x4.tn) v(xsw.x1.tn) v(vinx) v(phi1) v(xsw.x1.ckb) v(xsw.x1.ckd) v(xsw.x1.tp) v(xsw.x1.b) v(xsw.x1.w) v(xsw.x1.mp) v(xsw.jp) v(sum_p) v(sum_n) v(outp) v(outn) v(cmt_r) v(cmt_f) v(vcm_b)
+save v(xsw.x4.b) v(xsw.x4.tp) v(xsw.x4.tn) v(xsw.x1.tn) v(vinx) v(phi1) v(xsw.x1.ckdb) v(xsw.x1.ckd) v(xsw.x1.tp) v(xsw.x1.b) v(xsw.x1.w) v(xsw.x1.mp) v(xsw.jp) v(sum_p) v(sum_n) v(outp) v(outn) v(cmt_r) v(cmt_f) v(vcm_b)
 tran 0.5n 900n
 let q1 = (v(xsw.x1.b) - v(xsw.x1.tp))*50f + (v(xsw.x1.b) - v(xsw.x1.tn))*50f
 let q4 = (v(xsw.x4.b) - v(xsw.x4.tp))*50f + (v(xsw.x4.b) - v(xsw.x4.tn))*50f
@@ -66,7 +66,7 @@ let dq = (q1 - q4)*1e18
 meas tran dq_a find dq at=403n
 meas tran dq_b find dq at=563n
 meas tran dq_c find dq at=399n
-wrdata kick.dat v(cmt_r) v(cmt_f) v(vinx) v(phi1) v(xsw.x1.ckb) v(xsw.x1.ckd) v(xsw.x1.tp) v(xsw.x1.b) v(xsw.x1.w) v(xsw.x1.mp) v(xsw.jp) v(vcm_b)
+wrdata kick.dat v(cmt_r) v(cmt_f) v(vinx) v(phi1) v(xsw.x1.ckdb) v(xsw.x1.ckd) v(xsw.x1.tp) v(xsw.x1.b) v(xsw.x1.w) v(xsw.x1.mp) v(xsw.jp) v(vcm_b)
 let cm = (v(sum_p) + v(sum_n)) / 2
 let x = v(outp) - v(outn)
 meas tran cm_reset find cm at=170n

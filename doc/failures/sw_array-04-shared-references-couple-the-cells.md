@@ -17,7 +17,12 @@ connected the replica's and the reference's tracking paths through about 5 kOhm.
 read a gain of 0.25 mV/ps/cycle against 0.08 expected from the slope, and the read at 0 ps moved with
 every change of the dummies.
 
-Each side now samples against its own reference (VCM_R for the replicas and VCM_F for the reference,
-each 3 pF of MIM behind 10 kOhm from VCM_B), and the J bus no longer tracks: with the cells on the taps
-the tone no longer reaches the tops, so the bus only needs to sit near their level. The same bench then
-read -678, +69 and +756 uV at -2, 0 and +2 ps, a gain of 0.090 mV/ps/cycle.
+A first fix gave each side its own reference, VCM_R for the four replicas and VCM_F for the reference
+cell. It removed the coupling at t_s, but the idle replicas' sampling switches, clocked every 20 ns,
+then kicked VCM_R and not VCM_F, and channel 0's edge 5 ns before t_s left VCM_R about 8 mV off at the
+sample: the reads at tt came to +6.0 mV at +2 ps and +4.2 mV at -2 ps. Every cell now has its own
+reference inside the cell, 2 pF of MIM behind 1 kOhm from VCM_B. A clock edge's kick on it decays in
+2 ns, well before the next sample, and no other cell's edge reaches it within the few ps that matter.
+The J bus no longer tracks: with the cells on the taps the tone no longer reaches the tops, so the bus
+only needs to sit near their level. The same bench then read -1115, -31 and +1042 uV at -2, 0 and
++2 ps, a gain of 0.135 mV/ps/cycle.

@@ -4,7 +4,7 @@ detect_fast at tt took 537 CPU-seconds with the Sparse solver (`signoff sim sign
 
 We saved every node of a 126 ns slice and ranked them by an estimate of their truncation error. The steps are limited by the internal body nodes of the kit transistors (the `#body`, `#dbody` and `#sbody` nodes of the BSIM4 substrate network), which the drain swing kicks at every clock edge. The worst are the bench's clock drivers for the idle channels, the inverter chain and bootstrap devices of each channel, and the sampling switches of the cells. As a measure of their weight, a 200 ns slice without the five channel loads took 23 CPU-seconds against 38 with them.
 
-KLU gives the same figures as Sparse to four digits, and the decks now select it. Every other change we tried moved the reads by far more than the numerical noise, so none of them was kept. To find that noise we capped the step at 0.5 ns, which moves only the quiet stretches of the grid: the reads moved by up to 0.03 mV (6% of read_b) and the skews by under 0.001 ps. All rows are full detect_fast runs at tt without mismatch through the development configuration `benches/dev/cpu.toml`. The machine was shared with other runs, and the same deck took from 286 to 436 CPU-seconds with KLU depending on the load. The first two rows ran while it was busy and the next two while it was lighter, so each pair compares well.
+KLU gives the same figures as Sparse to four digits, and the decks now select it. Every other change we tried moved the reads by far more than the numerical noise, so none of them was kept. To find that noise we capped the step at 0.5 ns, which moves only the quiet stretches of the grid: the reads moved by up to 0.03 mV (6% of read_b) and the skews by under 0.001 ps. All rows are full detect_fast runs at tt without mismatch. The first ran through `signoff/skewdet.toml` and the others through development copies of the deck under their own configuration name. The machine was shared with other runs, and the same deck took from 286 to 436 CPU-seconds with KLU depending on the load. The first two rows ran while it was busy and the next two while it was lighter, so each pair compares well.
 
 | change | CPU s | gain (mV/ps/cycle) | read_a_mv | read_b_mv | skew_a_ps | sign_ok |
 |---|---|---|---|---|---|---|

@@ -27,7 +27,7 @@ rtf cmt_f vcm_b 2Meg
 rl cmt_r cmt_f 5k
 
 * clocks of channel 1 (every 20 ns) and the reference (once a cycle)
-vck1 ck1_src 0 pulse(0 {vdd} 75n 50p 50p 4.95n 160n)
+vck1 ck1_src 0 pulse(0 {vdd} 15n 50p 50p 4.95n 20n)
 vckr ckr_src 0 pulse(0 {vdd} {75n-skew} 50p 50p 4.95n 160n)
 xd1 ck1_src phi1 vddd 0 clock_driver
 xdr ckr_src phir vddd 0 clock_driver

@@ -208,7 +208,9 @@ module sequencer (
 
   // Output registers
   // POL gives the direction of the coming INJ toggle. While idle it is set from INJ on every clock,
-  // because a slip can drop a frame between a toggle and its POL update.
+  // because a slip can drop a frame between a toggle and its POL update. CHOP takes the same value:
+  // with CHOP opposite to POL the switch charges of the polarity switches and the choppers add up
+  // instead of cancelling, about 0.12 mV of X a cycle at tt.
   logic inj_due;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -234,7 +236,7 @@ module sequencer (
       inj_en    <= active_next;
       inj_due   <= inj_slot;
       if (pol_slot || !active_next) pol <= !inj;
-      if (pol_slot) chop <= !chop;
+      if (pol_slot || !active_next) chop <= !inj;
       if (reset_set) rst_int <= 1'b1;
       else if (reset_clear) rst_int <= 1'b0;
     end

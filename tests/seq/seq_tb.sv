@@ -263,6 +263,7 @@ module seq_tb;
     expect_bit("chop after its toggle", chop, !chop_before);
     expect_time("pol toggle", pol_at, t_s + pol_time(is_fast));
     expect_time("chop toggle", chop_at, t_s + pol_time(is_fast));
+    expect_bit("chop equal to pol", chop, pol);
 
     if (w == 1) begin
       #(t_s + release_time(is_fast) - 1.0 - $realtime);

@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had only the specification and the plan, and
-who worked concrete cases through it. A second read of the plan added cases R1 to R4. Each row
-gives the failing case, its severity, the fix (or the reason there is none) and the run that
-covers it. Figures name the run that made them; a row whose run has not been made says so.
+who worked concrete cases through it. A second read of the plan added cases R1 to R4, and the first
+transistor cut, with one more reviewer of the revised plan, added DR17 to DR38 (second table). Each
+row gives the failing case, its severity, the fix (or the reason there is none) and the run that
+covers it. Figures name the run that made them; a row whose run has not been made says so. Figures
+in the first table come from the first cut (2026-12-19) unless a row says otherwise; every run of
+the second table is of 2026-12-20, at tt, on the schematic without mismatch, at the sign-off
+tolerances (reltol 1e-4, chgtol 1e-15, KLU).
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +155,140 @@ covers it. Figures name the run that made them; a row whose run has not been mad
      - The sequencer drives ref_win, three main clocks centred on the clock that must carry
        PHI_REF for the latched channel. The benches gate their reference strobe with it.
      - detect_fast and zero_fast (PHI_REF passes the ref_win gate); seq_tb (not built yet).
+
+
+Second revision
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR17
+     - The read was the three-point sum X(N) - 2X(N/2) + X(0), outside the IP (R2).
+     - serious
+     - POL follows the injection in every cycle and the read is X(N) - X(0).
+     - detect_fast: X(4) - X(0) = +0.615 mV at +2.03 ps and -0.609 mV at -2.02 ps, sign_ok 1, gain
+       0.0756 mV/ps/cycle (`signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0`)
+   * - DR18
+     - Once POL follows the injection the OTA offset accumulates with the signal.
+     - serious
+     - Input and output choppers on CHOP, toggled with POL outside the transfer; X(0) and X(N) in the
+       same chop state. CHOP must be in step with POL (failure note on the chop phase).
+     - whole circuit with the injection parked, no tone: -0.31 aC a side over four cycles
+       (`signoff sim benches/dev/review.toml dr18_no_injection --corner tt --samples 0`); with CHOP
+       opposite to POL it was 11.3 aC. int_caps and ota alone, 2 mV of offset added: 0.032 aC a side
+       (`benches/dev/int_chop_residue.sp`). The three mismatch samples have not been run.
+   * - DR19, DR21
+     - The live input rode through the cells; floating J buses carried the last sample.
+     - serious
+     - The cells track common-mode taps. The J bus no longer tracks: tracking it through both cells
+       linked their tracking paths and scaled the gain (failure note on shared references); the tone
+       no longer reaches the tops, so a floating bus only needs to sit near their level.
+     - zero_fast at 0 ps: with the tone -0.74 uV (0.007 ps); without the tone -0.43 uV (0.008 ps,
+       `dr19_zero_no_tone`); without injection or tone -0.31 aC a side (DR18). The tone and the
+       injection add nothing measurable at tt; the residue sits below the numerical spread of the
+       reads (tolerance row).
+   * - DR20, DR27
+     - The cells kicked the ADC's held samples (R1); a plain NMOS channel switch turned the injection
+       into a differential error.
+     - serious
+     - Taps; bootstrapped bench channel (boost capacitor lifted by a follower of the input).
+     - disturb, running against stopped: 0.545 mV (`signoff sim signoff/skewdet.toml disturb
+       --corner tt --samples 0`); cells alone 0.065 mV, injection alone 0.57 mV
+       (`benches/dev/inj.toml` inj_disturb_cells, inj_disturb_inj). Open, see the pending list.
+   * - DR22
+     - The clock generator did not know where to place PHI_REF (R4).
+     - serious
+     - REF_WIN, three main clocks around the reference clock of the latched channel.
+     - seq_tb: 0 failures in 7345 checks, REF_WIN among them (`signoff sim signoff/skewdet.toml
+       seq_tb`).
+   * - DR23, DR26
+     - Mid-rail switches do not conduct at ss_n40C_1v62; the OTA had no headroom there.
+     - serious
+     - Taps, B, SUM and the J bus near VCM_B; VOCM moved to VDDA/4 with a cascoded input pair and a
+       low-threshold CMFB.
+     - int_caps switches (`benches/dev/int_switch_ron.sp`, gates at the supply, VDDA/4 +- 150 mV):
+       W=1 switches 1.23 to 1.95 kOhm at tt and 1.46 to 3.68 kOhm at ss_n40C_1v62; the W=4 output
+       chopper 0.28 to 0.42 and 0.32 to 0.68 kOhm. V_DS - V_DSAT (`int_margins.sp`, in reset): the
+       smallest at tt is the CMFB sense pair, 87 mV fast; at ss_n40C_1v62 the fast copy sits in its
+       starved state with the tail in triode (-125 mV). Open for the corner work.
+   * - DR24
+     - Tracking ended a logic gate after t_s.
+     - serious
+     - The top-side track switch takes the cell's clock through a transmission gate on EN (the gate
+       and the switches' gates set the delay), and EN's switch sits on the tap side.
+     - track switches open 26.4 ps after the sampling switch at tt, 37.5 ps at ss_n40C_1v62 and
+       21.1 ps at ff_125C_1v98 (`signoff sim benches/dev/top.toml sw_timing --corner C --samples 0`)
+   * - DR25
+     - The summing-node common mode drifts; only reset sets it.
+     - serious
+     - A half-size dummy on the sampling switch over-compensated (failure note on the dummy); it is
+       gone, and the remaining drift is listed. The switched-capacitor refresh is not built.
+     - detect_fast: 31 mV over a read (sum_cm_drift_mv), detect_slow 21 mV. Open.
+   * - DR28
+     - The CPU budget cannot meet 30 minutes.
+     - serious
+     - KLU; one transient per bench; bench clock drivers of two multi-finger devices; only the
+       nodes the figures need saved.
+     - README table of CPU minutes. About 5 CPU-minutes a fast whole-circuit run and 14 a slow
+       one at tt; only KLU cut time without moving reads (failure note on run time). Open.
+   * - DR29
+     - The first plan's MIM mismatch was six times too small.
+     - serious
+     - Budget redone with the kit's figures; cap mismatch terms either cancel by polarity or ride on
+       the taps' small motion.
+     - zero_fast with ten mismatch samples at each corner: not run on the second revision.
+   * - DR30
+     - Two cells sampling one node interact.
+     - serious
+     - A tap each; each cell samples against its own local reference (2 pF behind 1 kOhm), since a
+       shared VCM_B coupled the cells as a shared tap would; no node that both cells' tracking paths
+       touch (failure note on shared references).
+     - INJ moved by -0.3, 0 and +0.3 ns: fast gain 0.148, 0.0756 and 0.089; slow gain 0.198, 0.0774
+       and 0.061 (`signoff sim benches/dev/review.toml inj_early_fast`, `inj_late_fast`,
+       `inj_early_slow`, `inj_late_slow`, and detect_fast and detect_slow). Outside +-20%: open.
+   * - DR31
+     - The summing-node common mode leaks into the read through the bus difference.
+     - serious
+     - REF carries copies of the idle replicas' XFR devices; the small-signal capacitances of REP
+       and REF agree within 0.4 aF idle and 0.7 aF during a transfer.
+     - `signoff sim benches/dev/top.toml bus_cap --corner tt --samples 0`: 17.2056 and 17.2052 fF
+       idle, 86.178 and 86.178 fF transferring; zero_fast as for DR19.
+   * - DR32
+     - TRK's charge reaches the joined network and follows delta.
+     - serious
+     - Half-size dummies on the tops, driven by the inverted track gate.
+     - needs mismatch samples; not run.
+   * - DR36
+     - Separate taps drift apart.
+     - serious
+     - R_L of 5 kOhm ties the taps; the benches judge the tap levels at every t_s.
+     - detect_fast: the two taps agree at t_s within 0.2 mV and their slopes within 0.2%; their
+       levels still change by up to 50 uV a cycle in the judged frames (tap_step_uv), against 10 uV.
+       Two frames at +2 ps read 12.15 and 11.91 aC a side, 2% apart (`read_repeat`). Open.
+   * - DR37
+     - Unequal tap loads turn delta into skew.
+     - serious
+     - CMT_F carries copies of the three idle replicas' tap switches.
+     - slope mismatch of the taps at t_s 0.19% (detect_fast, slope_mismatch_pct).
+   * - DR38
+     - The common mode's own high-pass makes delta large.
+     - serious
+     - R_CM 1.38 MOhm with 14 pF of C_CP, R_T 2 MOhm, a parked driver so the injection starts from
+       a half step, and an RC delay that centres the ramp on t_s.
+     - delta at t_s +22.7 mV rising and +13.2 mV falling, slopes +32.6 and -29.0 mV/ns (detect_fast);
+       +23.8 and +14.9 mV slow (detect_slow). The cells' own clock edges lower the plateau after t_s,
+       so the two-cycle mean sits below the ramp. Open, see the pending list.
+   * - DR33, DR34, DR35
+     - EN stayed on; confidence over thirty samples; reset fought the OTA.
+     - minor
+     - EN off with ISO at t_s + 10 ns; budget 0.16 ps; reset shorts each Cf so the OTA sits in unity
+       gain.
+     - seq_tb checks EN against ISO; int_step: X in reset -2.0 mV (its 2 mV bench offset) and no
+       step outside 0.1 mV after release (`signoff sim signoff/skewdet.toml int_step --corner tt`).

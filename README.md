@@ -7,43 +7,52 @@ converts, and delivers the result as an analog integrator output.
 
 ## How it works
 
-A reference clock is injected into the common mode of the AC-coupled input. An inverter chain with
-a current-starved last stage drives node X between the two common-mode resistors, so the common
-mode at VINP/VINN ramps at a slope S of about 30 mV/ns around the sampling instant. A replica cell
-on the channel's own sampling clock and a reference cell on the central strobe PHI_REF both sample
-that common mode on their bottom plates. A skew of t between the two edges becomes a difference of
-S t between the two samples.
+A reference clock is injected into the common mode of the AC-coupled input. A current-starved
+driver, delayed by an RC so that its ramp is centred on the sampling instant, drives node X between
+the two common-mode resistors, so the input common mode ramps by about 100 mV at about 30 mV/ns
+around t_s. The cells never see the differential input. They track two common-mode taps, each the
+midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica cells and CMT_F
+for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are tied by a 5 kOhm
+link so that their levels stay together.
 
-After sampling, the replica's and the reference's top plates are joined P to P and N to N. The
-two cells then act as two capacitors in series between the integrator's summing nodes, so charge
-flows only in proportion to the difference of their samples. The common mode itself, a live input
-and the mismatch of the 50 fF caps move no charge at zero skew. The polarity switches ahead of the
-fully differential integrator follow the alternating injection. A read of N cycles (4 fast, 2 slow)
-is R = X(N) - 2 X(N/2) + X(0) with X = OUTP - OUTN, which adds the skew term N G t and cancels every
-error that repeats from cycle to cycle. R is positive when the channel samples late.
+A replica cell on the channel's own sampling clock PHI_SH[k] and the reference cell on the central
+strobe PHI_REF sample their taps on their bottom plates, each against its own local reference (2 pF
+behind 1 kOhm from VCM_B). A skew of t between the two edges becomes a difference of S t between the
+two samples. After sampling, the replica's and the reference's tops are joined P to P and N to N,
+so the two cells act as two capacitors in series between the integrator's summing nodes, and charge
+flows only in proportion to the difference of their samples.
+
+The injection alternates every cycle and the polarity switches ahead of the fully differential
+integrator follow it, so the skew charge adds up in the integrator. The OTA is chopped at the cycle
+rate by choppers at its inputs and outputs, so its offset alternates and cancels over each pair of
+cycles. A read frame is one reset cycle, one warm-up cycle and N read cycles (4 fast, 2 slow); the
+read is R = X(N) - X(0) with X = OUTP - OUTN, both taken in the same chop state. R is positive when
+the channel samples late, and the gain is R / (N t).
 
 ```
- INP --50R--| C_CP |--+-- VINP ------------+--> four ADC channels
-                      |                    |
-                   R_CM || C_S             +--> sw_array: replica cells 0..3, reference cell
-                      |                    |      (bottom-plate sampling, 4:1 mux onto REP, REF)
- INJ -> driver -| C_INJ |-- X --R_B-- VCM_IN|
-                      |                    |
-                   R_CM || C_S             |
- INN --50R--| C_CP |--+-- VINN ------------+
-                         REP, REF --> int_caps (polarity, Cf, reset) <--> ota --> OUTP, OUTN
+ INP --50R--| C_CP |--+-- VINP ------------+-----------+-----> four ADC channels
+                      |                    |           |
+                 R_CM || C_S              C_T         C_T
+                      |                    |           |
+ INJ -> RC delay -> driver --| C_INJ |-- X          CMT_R --R_L-- CMT_F     (each R_T to VCM_B)
+                      |                    |           |
+                 R_CM || C_S              C_T         C_T
+                      |                    |           |
+ INN --50R--| C_CP |--+-- VINN ------------+-----------+----->
+                 sw_array: replicas 0..3 on CMT_R, reference on CMT_F, 4:1 mux onto REP, REF
+                 REP, REF --> int_caps (polarity, choppers, Cf, reset) <--> ota --> OUTP, OUTN
  IREF -> bias -> OTA and injection currents, VOCM, VCM_B      sequencer -> phases, polarity, strobes
 ```
 
 | Cell | Source | Contents |
 |---|---|---|
-| `inj_net` | `cells/inj_net.sch` | coupling caps, common-mode resistors and bridge caps, injection driver |
-| `sw_array` | `cells/sw_array.sch` | four replica cells and one reference cell with their mux switches |
-| `int_caps` | `cells/int_caps.sch` | polarity switches, feedback caps, reset switches |
-| `ota` | `cells/ota.sch` | two-stage Miller OTA with common-mode feedback, two speeds |
-| `bias` | `cells/bias.sch` | current mirrors from IREF, VOCM and VCM_B dividers |
+| `inj_net` | `cells/inj_net.sch` | coupling caps, common-mode resistors and bridge caps, RC-delayed current-starved injection driver with its park, the two common-mode taps |
+| `sw_array` | `cells/sw_array.sch`, `cells/sw_cell.sch` | five copies of one sampling cell, the idle replicas' tap loads copied onto CMT_F, REF's dummy transfer drains |
+| `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset |
+| `ota` | `cells/ota.sch` | two-stage Miller OTA with a cascoded input pair and common-mode feedback, two speeds |
+| `bias` | `cells/bias.sch` | current mirrors from IREF, VOCM and VCM_B dividers (both VDDA/4) |
 | `skewdet` | `spice/skewdet.spice` | top level: the five cells and the kit buffers that drive the phases |
-| `sequencer` | `rtl/sequencer.sv` | cycle counter, phases, polarity, reset and read strobes |
+| `sequencer` | `rtl/sequencer.sv` | cycle counter, phases, polarity, chop, reset and read strobes |
 
 ## Timing
 
@@ -52,17 +61,20 @@ the falling edge of the channel's PHI_SH.
 
 | Signal | On | Off |
 |---|---|---|
-| EN, ISO of the channel's replica and of the reference | t_s - 10 ns | EN t_s + 5 ns, ISO t_s + 10 ns |
-| INJ | toggles at t_s - 2.5 ns | |
+| INJ_EN | first clock of a frame | when the frame ends and no other follows |
+| EN, ISO of the channel's replica and of the reference | t_s - 15 ns | t_s + 10 ns |
+| PHI_SH[k], PHI_REF | t_s - 5 ns | t_s |
+| INJ | toggles at t_s - 2.5 ns in every cycle of a frame | |
 | JOIN, XFR | t_s + 5 ns | t_s + 85 ns fast, t_s + 325 ns slow |
-| POL | t_s - 10 ns | held for the cycle |
-| READ | t_s + 135 ns fast, t_s + 615 ns slow | one main clock later |
+| POL, CHOP | toggle at t_s + 95 ns fast, t_s + 335 ns slow, POL following the injection | |
+| RST | start of the reset cycle | t_s + 100 ns fast, t_s + 340 ns slow, in the warm-up cycle |
+| READ | t_s + 135 ns fast, t_s + 615 ns slow, in the warm-up cycle and the last read cycle | one main clock later |
 | REF_WIN | t_s - 10 ns | t_s + 5 ns |
 
-A read frame is two warm-up cycles with the integrator in reset, then N read cycles. READ marks
-X(0) in the second warm-up cycle and X(N/2) and X(N) in the read cycles; X is taken at its falling
-edge. REF_WIN tells the ADC's central clock generator in which main clock to emit PHI_REF for the
-latched channel.
+X is taken at the falling edge of READ. REF_WIN tells the ADC's central clock generator in which
+main clock to emit PHI_REF for the latched channel. While INJ_EN is low the injection driver parks
+its output at mid-supply, so the first step of a frame is half a step and the input common mode needs
+no settling.
 
 ## Ports of `skewdet`
 
@@ -74,45 +86,57 @@ latched channel.
 | IREF | in | 10 uA reference current into the bias cell |
 | PHI_SH0..PHI_SH3 | in | channel sampling clocks (sampling gates of the replica cells) |
 | PHI_REF | in | central reference strobe, one pulse per injection |
-| INJ, EN0..4, ISO0..4, JOIN0..4, XFR0..4, POL, RST, FAST | in | sequencer phases (index 4 is the reference cell) |
+| INJ, INJ_EN, EN0..4, ISO0..4, JOIN0..4, XFR0..4, POL, CHOP, RST, FAST | in | sequencer phases (index 4 is the reference cell) |
 | OUTP, OUTN | out | integrator output |
 | VDDA, VSSA, VDDD, VSSD | supply | 1.62 to 1.98 V analog and logic supplies |
 
 ## Results
 
-The first cut is tuned at the typical corner and judged on the schematic with estimated wire loads;
-nothing is drawn yet. The figures below come from `signoff sim signoff/skewdet.toml BENCH --corner C`
-runs on 2026-12-19 at the tolerances in `signoff/skewdet.toml` (reltol 1e-4), without mismatch.
+The second revision is judged on the schematic with estimated wire loads, at the typical corner
+only; nothing is drawn yet, and the slow and fast corners and the mismatch samples have not been run
+on it. Every figure below comes from `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-20
+at the sign-off tolerances (reltol 1e-4, chgtol 1e-15, KLU), with `CONFIG` `signoff/skewdet.toml`
+unless the row names `benches/dev/review.toml`.
 
-| Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
-|---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.158 | 0.646 | 0.552 |
-| detect_fast.sign_ok | 1 | 0 (both reads positive, 5.7 and 3.2 mV) | 0 (10.1 and 0.06 mV) | 0 (16.3 and 7.5 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 151 | | |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 8.45 (not credible) | 2.65 | 26.6 |
-| detect_slow.idd_ua | at most 130 (stretch) | 66.6 | | |
-| zero_fast.residue_ps | at most 0.5 | 2.2 (no mismatch) | | |
-| disturb.dv_held_mv | at most 0.4 | 43.2 (no mismatch) | | |
-| kick.kick_mv | at most 0.4 (the project's own row) | 6.0 | | |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 78.2 / 76.5 | no figure (fast OTA dead) | 77.1 / 75.5 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 64.1 / 77.2 | no figure | 63.3 / 70.7 |
-| int_step.settle_ns | at most 80 | 43.5 | 290 | 46.8 |
-| startup.settle_us | at most 2 | 0.98 | no figure | 0.79 |
-| seq_tb.failures / checks | 0 / at least 100 | 0 / 3071 (Icarus, no corner) | | |
-| seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
+| Figure | Limit | tt |
+|---|---|---|
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0756 |
+| detect_fast.sign_ok | 1 | 1 (X(4) - X(0) = +0.615 mV at +2.03 ps, -0.609 mV at -2.02 ps) |
+| detect_fast.idd_ua | at most 400 at tt | 183 |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0774 (+0.274 mV at +2.03 ps, -0.352 mV at -2.02 ps) |
+| detect_slow.idd_ua | at most 130 (stretch) | 90.7 |
+| zero_fast.residue_ps | at most 0.5 under mismatch | 0.007 without mismatch, with the tone |
+| zero-skew read without the tone (review.toml dr19_zero_no_tone) | | 0.008 ps |
+| disturb.dv_held_mv | at most 0.4 under mismatch | 0.545 without mismatch |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 |
+| int_step.settle_ns | at most 80 | 45.7 |
+| startup.settle_us | at most 2 | 0.96 |
+| seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) |
+| seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) |
 
-The gain rows pass at every corner, but both fast reads of a run come out with the same sign: each read carries an offset of several mV that changes from one read frame to the next,
-so these figures do not show a working detector yet, and the slow reads are tens of mV where
-about 0.4 mV is expected. The OTA rows at ss_n40C_1v62 wait for the corner redesign. CI's whole `signoff run` adds the mismatch samples;
-its report is in `build/signoff/skewdet/report.json`.
+The fast bench also prints the tap figures of the review table: the taps sit +22.7 mV (rising) and
++13.2 mV (falling) from their mean at t_s against 2.5 mV, with slopes of +32.6 and -29.0 mV/ns that
+agree between the two taps within 0.2%, their levels still move by up to 50 uV a cycle, and the
+summing-node common mode moves by 31 mV over a read. Reads against skew are not yet a clean line
+(0.075 to 0.19 mV/ps/cycle for single points between -4 and +4 ps), and moving INJ by 0.3 ns moves
+the gain by up to +95%. These and every other open item are listed with their figures in
+`signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
+table with its runs is `doc/design_review.rst`.
 
-The whole `.ci/run` on a clean clone on 2026-12-19 (8 cores) ended SIGNOFF OPEN after 58.8 minutes
-(451 CPU-minutes, nearly all of them in the spec check). With ten mismatch samples at each corner it gave a
-worst zero_fast.residue_ps of 19.8 (ss_n40C_1v62) and a worst disturb.dv_held_mv of 163
-(ss_n40C_1v62), and the same single-run figures as the table above.
+| Bench | CPU minutes at tt | Run |
+|---|---|---|
+| detect_fast | 5.6 | `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0`, 2026-12-20, eight runs sharing the 8 cores |
+| zero_fast (one sample) | 5.6 | as above, zero_fast |
+| detect_slow | 14.0 | as above, detect_slow |
+| disturb (one sample) | 1.8 | as above, disturb |
+| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20 |
+| int_step | 0.25 | as above, int_step |
+| startup | 0.08 | as above, startup |
+| seq_tb, seq_reset | 0.02 each | as above |
 
-Every unmet row, and every part of the specification not built yet, is listed with its reason in
-`signoff/pending`, which CI prints.
+The CPU minutes are user plus system time from `/usr/bin/time`. On a quieter machine the same
+detect_fast deck took 4.8 CPU-minutes (failure note on run time). CI_TIME_LINE
 
 ## Tools
 
@@ -138,19 +162,21 @@ make test     # the project's own tests
 
 | Bench | Figures |
 |---|---|
-| `benches/detect_fast.sp` | gain, sign_ok, idd_ua, residue_tone_ps (whole circuit, fast, +2 and -2 ps with a 21.875 MHz tone) |
-| `benches/detect_slow.sp` | gain, sign_ok, idd_ua (whole circuit, slow, +2 and -2 ps) |
-| `benches/zero_fast.sp` | residue_ps (whole circuit, fast, 0 and +2 ps with the tone, 10 mismatch samples) |
-| `benches/disturb.sp` | dv_held_mv (a channel's held samples, injection on against off) |
-| `benches/kick.sp` | kick_mv (the same samples with the cells tracking against idle) |
-| `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds |
+| `benches/detect_fast.sp` | gain, sign_ok, idd_ua, residue_tone_ps, the tap offsets, slopes and drift, the summing-node drift (whole circuit, fast, +2 and -2 ps with a 21.875 MHz tone) |
+| `benches/detect_slow.sp` | the same figures, slow, +2 and -2 ps |
+| `benches/zero_fast.sp` | residue_ps (whole circuit, fast, 0 and +2 ps with the tone in one transient, 10 mismatch samples) |
+| `benches/disturb.sp` | dv_held_mv (a channel's held samples, running detector against a stopped one) |
+| `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds, both feedback factors and chop states |
 | `benches/int_step.sp` | settle_ns, 0.1% settling of an integrator step, fast |
 | `benches/startup.sp` | settle_us after a supply ramp |
 | `scripts/seq_sim.py tb`, `reset` | the sequencer's self-checking bench and reset test in Icarus |
 
-`scripts/read_figures.py` turns the whole-circuit waveforms into gain, sign and residue; its tests
-are in `tests/`. The schematics are drawn by the scripts in `cells/gen/` (`make schematics`), and a
-test checks that the committed ones match them. The decks in `benches/dev/` are development runs
-behind the review table, run with `signoff sim benches/dev/review.toml BENCH --corner tt`; they are
-not part of sign-off. Design failures met on the way are in `doc/failures/`, the review table is
-`doc/design_review.rst`.
+`scripts/read_figures.py` turns the whole-circuit waveforms into gain, sign, residue and the tap
+figures, and prints the tap levels and the summing-node common mode at every t_s; its tests are in
+`tests/`. The schematics in `cells/` are the sources, edited in xschem; `sw_array` places five
+copies of `cells/sw_cell.sch`. The whole-circuit benches start the switch array's floating plates at
+VCM_B (`benches/common/initial.spice`), since the operating point leaves them near 0 V and the first
+track would otherwise pull the taps down for the rest of the run. The decks in `benches/dev/` are
+development runs behind the review table, run with `signoff sim benches/dev/review.toml BENCH
+--corner tt --samples 0` (and `top.toml`, `tight.toml`, `inj.toml`, `int_dev.toml`, `cpu.toml` for
+the blocks); they are not part of sign-off.

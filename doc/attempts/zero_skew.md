@@ -8,5 +8,9 @@ Each attempt ran `signoff sim CONFIG zero_fast --corner tt --samples 0` (no mism
 | 2026-12-19 | ISO at 10 um with dummies | 1e-5, 1e-16 | -0.207 | 0.365 | 0.65 |
 | 2026-12-19 | same | 1e-5, 1e-15 | -0.272 | 0.281 | 0.92 |
 | 2026-12-19 | bench channel sampled on its bottom plate | 1e-4, 1e-15 | 3.01 | 5.71 | 2.23 |
+| 2026-12-20 | second revision, sampling-switch dummy 3 um | 1e-4, 1e-15 | 0.508 | 0.466 | 25.2 |
+| 2026-12-20 | local sampling reference in every cell, no J-bus tracking, RC-delayed injection driver | 1e-4, 1e-15 | 1.878 | 2.999 | 3.46 |
+| 2026-12-20 | track-switch gate passed by EN, W held while ISO is open, no sampling-switch dummy | 1e-4, 1e-15 | 0.772 | 1.560 | 2.04 |
+| 2026-12-20 | CHOP in step with POL | 1e-4, 1e-15 | -0.0007 | 0.794 | 0.007 |
 
-The limit is 0.5 ps with ten mismatch samples at each corner. The row stays open.
+The limit is 0.5 ps with ten mismatch samples at each corner. The last row meets it at tt without mismatch; the mismatch samples and the other corners have not been run on the second revision, so the row stays open.

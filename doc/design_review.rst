@@ -292,3 +292,76 @@ Second revision
        gain.
      - seq_tb checks EN against ISO; int_step: X in reset -2.0 mV (its 2 mV bench offset) and no
        step outside 0.1 mV after release (`signoff sim signoff/skewdet.toml int_step --corner tt`).
+
+Review of the changes made while building
+-----------------------------------------
+
+The changes made to the second revision while it was built (a sampling reference per cell, no J-bus
+tracking, the EN-gated top-side track switch, the W clamp, no sampling-switch dummy, CHOP equal to
+POL, the injection park and the RC-delayed driver) were reviewed afterwards by one reader who had
+only the specification, the plan and a list of the changes. The reader worked hand estimates and a
+small common-mode model; no circuit was simulated in the review. None of these rows is fixed yet;
+each waits for the corner and mismatch work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Test or run
+   * - C1
+     - The reader took the driver's dump switches to carry its 1.3 mA at all times, which would break
+       the 400 uA row.
+     - none
+     - No fix: the dump carries the current only between INJ and its delayed copy.
+     - detect_fast: idd_ua 183 at tt, with inj_net on VDDA.
+   * - C2
+     - A sampling reference per cell takes the cell's own tracking charge (about 4 fC while the tap
+       moves 42 mV before t_s), so VL sits about 1.7 mV off at t_s with the sign of the ramp; what was
+       common to both cells on VCM_B now differs by the cells' mismatch, about 0.3 to 0.5 ps a cycle.
+     - serious
+     - C_VL near 20 pF (a MOS capacitor), or VL from a low-impedance source, and R_VL sized for
+       matching.
+     - zero_fast with mismatch samples; not run.
+   * - C3
+     - The summing-node drift (31 mV a read) with the tops' 75 fF to ground and 0.4 fF of cap
+       mismatch per line gives about 3.7 aC a read, 0.31 ps a cycle, 0.39 at ff.
+     - serious
+     - Build the switched-capacitor refresh, so the step is the same every cycle.
+     - detect_fast sum_cm_drift_mv; zero_fast with mismatch.
+   * - C4
+     - The ramp midpoint leads its centre by the source impedance times C_CP (about 0.7 ns), so a
+       small delta and a +-1 ns linear margin cannot both hold; INJ 0.5 ns late raises the slope at
+       t_s by about 50%.
+     - serious
+     - A longer ramp (about 130 mV at the taps) with t_s on its midpoint, or the plan's fallback of a
+       bootstrapped track gate.
+     - the INJ sweep rows of DR30.
+   * - C5
+     - The floating J bus holds last cycle's tap level; at JOIN about 90 to 180 aC land on the tops,
+       0.1 to 0.2 ps a cycle through cap mismatch.
+     - serious
+     - Track the bus on CMT_F through its own small switch on PHI_REF, with an equal static dummy load
+       on CMT_R, and balance the clock loads.
+     - zero_fast with mismatch samples; not run.
+   * - C6
+     - Tracking lag 18 ps at tt and 24 ps at ss against 10 ps; track switches open 37 ps after the
+       sampling switch at ss.
+     - minor
+     - A wider ISO, or a new budget line.
+     - sw_timing at each corner (DR24 row).
+   * - C7
+     - The channel's clock carries the track-switch gates and the gate of the transmission gate only
+       while its replica is enabled, moving that channel's edge by an estimated 3 to 5 ps on that
+       sample.
+     - minor
+     - A dummy gate load switched in while EN is low.
+     - not run.
+   * - C8
+     - The reset's unity-gain loop is the highest feedback factor and is not in ota_loop.
+     - minor
+     - Add the reset loop, both CHOP states, to ota_loop.
+     - not run; int_step shows no ringing after release at tt.

@@ -27,6 +27,29 @@ vsh2 sh2_src 0 pulse(0 {vdd} {20n+shift} 50p 50p 4.95n 20n)
 vsh3 sh3_src 0 pulse(0 {vdd} {25n+shift} 50p 50p 4.95n 20n)
 vref_a ref_a 0 pulse(0 {vdd} {75n+shift-skew_a} 50p 50p 4.95n 160n)
 vref_b ref_b 0 pulse(0 {vdd} {75n+shift-skew_b} 50p 50p 4.95n 160n)
+* Time grid of 2 ps over the sampling window of every cycle. The solver's own steps near the two
+* sampling edges moved a +2 ps read by up to 25% at reltol 1e-4; with this grid the reads agree with
+* reltol 1e-5 (failure note on the sampling-window grid).
+vgrid grid 0 pwl(0 0 80000p 0 80002p 0.001 80004p 0.0 80006p 0.001 80008p 0.0 80010p 0.001 80012p
++ 0.0 80014p 0.001 80016p 0.0 80018p 0.001 80020p 0.0 80022p 0.001 80024p 0.0 80026p 0.001 80028p
++ 0.0 80030p 0.001 80032p 0.0 80034p 0.001 80036p 0.0 80038p 0.001 80040p 0.0 80042p 0.001 80044p
++ 0.0 80046p 0.001 80048p 0.0 80050p 0.001 80052p 0.0 80054p 0.001 80056p 0.0 80058p 0.001 80060p
++ 0.0 80062p 0.001 80064p 0.0 80066p 0.001 80068p 0.0 80070p 0.001 80072p 0.0 80074p 0.001 80076p
++ 0.0 80078p 0.001 80080p 0.0 80082p 0.001 80084p 0.0 80086p 0.001 80088p 0.0 80090p 0.001 80092p
++ 0.0 80094p 0.001 80096p 0.0 80098p 0.001 80100p 0.0 80102p 0.001 80104p 0.0 80106p 0.001 80108p
++ 0.0 80110p 0.001 80112p 0.0 80114p 0.001 80116p 0.0 80118p 0.001 80120p 0.0 80122p 0.001 80124p
++ 0.0 80126p 0.001 80128p 0.0 80130p 0.001 80132p 0.0 80134p 0.001 80136p 0.0 80138p 0.001 80140p
++ 0.0 80142p 0.001 80144p 0.0 80146p 0.001 80148p 0.0 80150p 0.001 80152p 0.0 80154p 0.001 80156p
++ 0.0 80158p 0.001 80160p 0.0 80162p 0.001 80164p 0.0 80166p 0.001 80168p 0.0 80170p 0.001 80172p
++ 0.0 80174p 0.001 80176p 0.0 80178p 0.001 80180p 0.0 80182p 0.001 80184p 0.0 80186p 0.001 80188p
++ 0.0 80190p 0.001 80192p 0.0 80194p 0.001 80196p 0.0 80198p 0.001 80200p 0.0 80202p 0.001 80204p
++ 0.0 80206p 0.001 80208p 0.0 80210p 0.001 80212p 0.0 80214p 0.001 80216p 0.0 80218p 0.001 80220p
++ 0.0 80222p 0.001 80224p 0.0 80226p 0.001 80228p 0.0 80230p 0.001 80232p 0.0 80234p 0.001 80236p
++ 0.0 80238p 0.001 80240p 0.0 80242p 0.001 80244p 0.0 80246p 0.001 80248p 0.0 80250p 0.001 80252p
++ 0.0 80254p 0.001 80256p 0.0 80258p 0.001 80260p 0.0 80262p 0.001 80264p 0.0 80266p 0.001 80268p
++ 0.0 80270p 0.001 80272p 0.0 80274p 0.001 80276p 0.0 80278p 0.001 80280p 0.0 80282p 0.001 80284p
++ 0.0 80286p 0.001 80288p 0.0 80290p 0.001 80292p 0.0 80294p 0.001 80296p 0.0 80298p 0.001 80300p
++ 0.0 160n 0 r=0 td={shift})
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 

@@ -30,26 +30,26 @@ vref_b ref_b 0 pulse(0 {vdd} {75n+shift-skew_b} 50p 50p 4.95n 160n)
 * Time grid of 2 ps over the sampling window of every cycle. The solver's own steps near the two
 * sampling edges moved a +2 ps read by up to 25% at reltol 1e-4; with this grid the reads agree with
 * reltol 1e-5 (failure note on the sampling-window grid).
-vgrid grid 0 pwl(0 0 80000p 0 80002p 0.001 80004p 0.0 80006p 0.001 80008p 0.0 80010p 0.001 80012p
-+ 0.0 80014p 0.001 80016p 0.0 80018p 0.001 80020p 0.0 80022p 0.001 80024p 0.0 80026p 0.001 80028p
-+ 0.0 80030p 0.001 80032p 0.0 80034p 0.001 80036p 0.0 80038p 0.001 80040p 0.0 80042p 0.001 80044p
-+ 0.0 80046p 0.001 80048p 0.0 80050p 0.001 80052p 0.0 80054p 0.001 80056p 0.0 80058p 0.001 80060p
-+ 0.0 80062p 0.001 80064p 0.0 80066p 0.001 80068p 0.0 80070p 0.001 80072p 0.0 80074p 0.001 80076p
-+ 0.0 80078p 0.001 80080p 0.0 80082p 0.001 80084p 0.0 80086p 0.001 80088p 0.0 80090p 0.001 80092p
-+ 0.0 80094p 0.001 80096p 0.0 80098p 0.001 80100p 0.0 80102p 0.001 80104p 0.0 80106p 0.001 80108p
-+ 0.0 80110p 0.001 80112p 0.0 80114p 0.001 80116p 0.0 80118p 0.001 80120p 0.0 80122p 0.001 80124p
-+ 0.0 80126p 0.001 80128p 0.0 80130p 0.001 80132p 0.0 80134p 0.001 80136p 0.0 80138p 0.001 80140p
-+ 0.0 80142p 0.001 80144p 0.0 80146p 0.001 80148p 0.0 80150p 0.001 80152p 0.0 80154p 0.001 80156p
-+ 0.0 80158p 0.001 80160p 0.0 80162p 0.001 80164p 0.0 80166p 0.001 80168p 0.0 80170p 0.001 80172p
-+ 0.0 80174p 0.001 80176p 0.0 80178p 0.001 80180p 0.0 80182p 0.001 80184p 0.0 80186p 0.001 80188p
-+ 0.0 80190p 0.001 80192p 0.0 80194p 0.001 80196p 0.0 80198p 0.001 80200p 0.0 80202p 0.001 80204p
-+ 0.0 80206p 0.001 80208p 0.0 80210p 0.001 80212p 0.0 80214p 0.001 80216p 0.0 80218p 0.001 80220p
-+ 0.0 80222p 0.001 80224p 0.0 80226p 0.001 80228p 0.0 80230p 0.001 80232p 0.0 80234p 0.001 80236p
-+ 0.0 80238p 0.001 80240p 0.0 80242p 0.001 80244p 0.0 80246p 0.001 80248p 0.0 80250p 0.001 80252p
-+ 0.0 80254p 0.001 80256p 0.0 80258p 0.001 80260p 0.0 80262p 0.001 80264p 0.0 80266p 0.001 80268p
-+ 0.0 80270p 0.001 80272p 0.0 80274p 0.001 80276p 0.0 80278p 0.001 80280p 0.0 80282p 0.001 80284p
-+ 0.0 80286p 0.001 80288p 0.0 80290p 0.001 80292p 0.0 80294p 0.001 80296p 0.0 80298p 0.001 80300p
-+ 0.0 160n 0 r=0 td={shift})
+vgrid grid 0 pwl(0 0 79700p 0 79702p 0.001 79704p 0.0 79706p 0.001 79708p 0.0 79710p 0.001 79712p
++ 0.0 79714p 0.001 79716p 0.0 79718p 0.001 79720p 0.0 79722p 0.001 79724p 0.0 79726p 0.001 79728p
++ 0.0 79730p 0.001 79732p 0.0 79734p 0.001 79736p 0.0 79738p 0.001 79740p 0.0 79742p 0.001 79744p
++ 0.0 79746p 0.001 79748p 0.0 79750p 0.001 79752p 0.0 79754p 0.001 79756p 0.0 79758p 0.001 79760p
++ 0.0 79762p 0.001 79764p 0.0 79766p 0.001 79768p 0.0 79770p 0.001 79772p 0.0 79774p 0.001 79776p
++ 0.0 79778p 0.001 79780p 0.0 79782p 0.001 79784p 0.0 79786p 0.001 79788p 0.0 79790p 0.001 79792p
++ 0.0 79794p 0.001 79796p 0.0 79798p 0.001 79800p 0.0 79802p 0.001 79804p 0.0 79806p 0.001 79808p
++ 0.0 79810p 0.001 79812p 0.0 79814p 0.001 79816p 0.0 79818p 0.001 79820p 0.0 79822p 0.001 79824p
++ 0.0 79826p 0.001 79828p 0.0 79830p 0.001 79832p 0.0 79834p 0.001 79836p 0.0 79838p 0.001 79840p
++ 0.0 79842p 0.001 79844p 0.0 79846p 0.001 79848p 0.0 79850p 0.001 79852p 0.0 79854p 0.001 79856p
++ 0.0 79858p 0.001 79860p 0.0 79862p 0.001 79864p 0.0 79866p 0.001 79868p 0.0 79870p 0.001 79872p
++ 0.0 79874p 0.001 79876p 0.0 79878p 0.001 79880p 0.0 79882p 0.001 79884p 0.0 79886p 0.001 79888p
++ 0.0 79890p 0.001 79892p 0.0 79894p 0.001 79896p 0.0 79898p 0.001 79900p 0.0 79902p 0.001 79904p
++ 0.0 79906p 0.001 79908p 0.0 79910p 0.001 79912p 0.0 79914p 0.001 79916p 0.0 79918p 0.001 79920p
++ 0.0 79922p 0.001 79924p 0.0 79926p 0.001 79928p 0.0 79930p 0.001 79932p 0.0 79934p 0.001 79936p
++ 0.0 79938p 0.001 79940p 0.0 79942p 0.001 79944p 0.0 79946p 0.001 79948p 0.0 79950p 0.001 79952p
++ 0.0 79954p 0.001 79956p 0.0 79958p 0.001 79960p 0.0 79962p 0.001 79964p 0.0 79966p 0.001 79968p
++ 0.0 79970p 0.001 79972p 0.0 79974p 0.001 79976p 0.0 79978p 0.001 79980p 0.0 79982p 0.001 79984p
++ 0.0 79986p 0.001 79988p 0.0 79990p 0.001 79992p 0.0 79994p 0.001 79996p 0.0 79998p 0.001 80000p
++ 0.0 160n 0 r=0 td={shift+300p})
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 

@@ -292,6 +292,16 @@ Second revision
        gain.
      - seq_tb checks EN against ISO; int_step: X in reset -2.0 mV (its 2 mV bench offset) and no
        step outside 0.1 mV after release (`signoff sim signoff/skewdet.toml int_step --corner tt`).
+   * - Tolerances
+     - CI runs at reltol 1e-4; a development run at reltol 1e-5 must agree within 0.1 ps on zero_fast.
+     - serious
+     - A 2 ps time grid over every sampling window in the harness (failure note on the grid): the
+       solver's own steps at the two edges moved a +2 ps read by up to 25%.
+     - zero_fast without mismatch: 0.028 ps at reltol 1e-5 and chgtol 1e-16 against 0.007 ps at the
+       sign-off tolerances (`signoff sim benches/dev/tight.toml zero_fast --corner tt --samples 0`),
+       within 0.1 ps. detect_fast gain 0.1015 at reltol 1e-5 against 0.0959 at the sign-off
+       tolerances with the grid and 0.0756 without it. The INJ sweep and the reads against skew of
+       DR30 were run without the grid.
 
 Review of the changes made while building
 -----------------------------------------

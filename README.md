@@ -92,51 +92,57 @@ no settling.
 
 ## Results
 
-The second revision is judged on the schematic with estimated wire loads, at the typical corner
-only; nothing is drawn yet, and the slow and fast corners and the mismatch samples have not been run
-on it. Every figure below comes from `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-20
-at the sign-off tolerances (reltol 1e-4, chgtol 1e-15, KLU), with `CONFIG` `signoff/skewdet.toml`
-unless the row names `benches/dev/review.toml`.
+The second revision is judged on the schematic with estimated wire loads; nothing is drawn yet. The
+table gives the figures of the whole `signoff run` that `.ci/run` made on a clean clone on 2026-12-20
+(reltol 1e-4, chgtol 1e-15, KLU, with the 2 ps sampling-window grid), with ten fixed-seed mismatch
+samples where a row asks for them. Rows marked (dev) come from single runs at tt without mismatch
+(`signoff sim CONFIG BENCH --corner tt --samples 0`, 2026-12-20, CONFIG named in
+`doc/design_review.rst`).
 
-| Figure | Limit | tt |
-|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0756 |
-| detect_fast.sign_ok | 1 | 1 (X(4) - X(0) = +0.615 mV at +2.03 ps, -0.609 mV at -2.02 ps) |
-| detect_fast.idd_ua | at most 400 at tt | 183 |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0774 (+0.274 mV at +2.03 ps, -0.352 mV at -2.02 ps) |
-| detect_slow.idd_ua | at most 130 (stretch) | 90.7 |
-| zero_fast.residue_ps | at most 0.5 under mismatch | 0.007 without mismatch, with the tone |
-| zero-skew read without the tone (review.toml dr19_zero_no_tone) | | 0.008 ps |
-| disturb.dv_held_mv | at most 0.4 under mismatch | 0.545 without mismatch |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 |
-| int_step.settle_ns | at most 80 | 45.7 |
-| startup.settle_us | at most 2 | 0.96 |
-| seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) |
-| seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) |
+| Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|---|
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0959 | 0.0108 | 0.0987 |
+| detect_fast.sign_ok | 1 | 1 (+0.758 mV at +2 ps, -0.769 mV at -2 ps) | 0 (-0.058, -0.229 mV) | 1 (+0.844, -0.726 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 183 | | |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | SLOW_TT | SLOW_SS | SLOW_FF |
+| detect_slow.idd_ua | at most 130 (stretch) | 90.7 | | |
+| zero_fast.residue_ps, worst of ten samples | at most 0.5 | ZERO_TT | ZERO_SS | ZERO_FF |
+| zero-skew read without mismatch, with and without the tone (dev) | | 0.007 and 0.008 ps (0.028 ps at reltol 1e-5) | | |
+| disturb.dv_held_mv, worst of ten samples | at most 0.4 | DIST_TT | DIST_SS | DIST_FF |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | PM_TT | PM_SS | PM_FF |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | PMCM_TT | PMCM_SS | PMCM_FF |
+| int_step.settle_ns | at most 80 | SET_TT | SET_SS | SET_FF |
+| startup.settle_us | at most 2 | ST_TT | ST_SS | ST_FF |
+| seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
+| seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
-The fast bench also prints the tap figures of the review table: the taps sit +22.7 mV (rising) and
+At tt the detector reads the right sign with a gain near the 0.1 mV/ps/cycle that the slope and the
+cap ratio predict, the gains at ff_125C_1v98 are within 6% of it, and the zero-skew read without
+mismatch is a few hundredths of a ps. The slow corner does not work yet, because the fast OTA has no
+input headroom there, and the mismatch samples read several ps at zero skew, about what the review
+of the changes (rows C2 to C5) estimated for the per-cell references, the summing-node drift and the
+floating J bus. The fast bench also prints the tap figures: the taps sit +22.7 mV (rising) and
 +13.2 mV (falling) from their mean at t_s against 2.5 mV, with slopes of +32.6 and -29.0 mV/ns that
-agree between the two taps within 0.2%, their levels still move by up to 50 uV a cycle, and the
-summing-node common mode moves by 31 mV over a read. Reads against skew are not yet a clean line
-(0.075 to 0.19 mV/ps/cycle for single points between -4 and +4 ps), and moving INJ by 0.3 ns moves
-the gain by up to +95%. These and every other open item are listed with their figures in
+agree between the two taps within 0.2%; their levels still move by up to 50 uV a cycle, and the
+summing-node common mode moves by 31 mV over a read (dev). A cell marked "not finished" had no
+figure when this table was written; CI prints it. Every open item is listed with its figures in
 `signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
 table with its runs is `doc/design_review.rst`.
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast | 5.6 | `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0`, 2026-12-20, eight runs sharing the 8 cores |
-| zero_fast (one sample) | 5.6 | as above, zero_fast |
-| detect_slow | 14.0 | as above, detect_slow |
-| disturb (one sample) | 1.8 | as above, disturb |
+| detect_fast | 10.7 | `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` with the grid, 2026-12-20, four runs sharing the 8 cores |
+| detect_fast without the grid | 5.6 | as above before the grid, eight runs sharing the 8 cores |
+| zero_fast (one sample), without the grid | 5.6 | as above, zero_fast |
+| detect_slow, without the grid | 14.0 | as above, detect_slow |
+| disturb (one sample) | 1.8 | as above, disturb (no grid in this bench) |
 | ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20 |
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
 
-The CPU minutes are user plus system time from `/usr/bin/time`. On a quieter machine the same
-detect_fast deck took 4.8 CPU-minutes (failure note on run time). CI_TIME_LINE
+The CPU minutes are user plus system time from `/usr/bin/time`. The grid doubled detect_fast, and it
+should double zero_fast and detect_slow alike; those two were not timed again with it. CI_LINE
 
 ## Tools
 

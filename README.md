@@ -104,15 +104,15 @@ samples where a row asks for them. Rows marked (dev) come from single runs at tt
 | detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0959 | 0.0108 | 0.0987 |
 | detect_fast.sign_ok | 1 | 1 (+0.758 mV at +2 ps, -0.769 mV at -2 ps) | 0 (-0.058, -0.229 mV) | 1 (+0.844, -0.726 mV) |
 | detect_fast.idd_ua | at most 400 at tt | 183 | | |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | SLOW_TT | SLOW_SS | SLOW_FF |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0906 | 0.0209 | 0.0953 |
 | detect_slow.idd_ua | at most 130 (stretch) | 90.7 | | |
-| zero_fast.residue_ps, worst of ten samples | at most 0.5 | ZERO_TT | ZERO_SS | ZERO_FF |
+| zero_fast.residue_ps, worst of ten samples | at most 0.5 | 16 ps (10 samples, best 0.77) | 18 ps (2 samples, best 2.1) | not finished |
 | zero-skew read without mismatch, with and without the tone (dev) | | 0.007 and 0.008 ps (0.028 ps at reltol 1e-5) | | |
-| disturb.dv_held_mv, worst of ten samples | at most 0.4 | DIST_TT | DIST_SS | DIST_FF |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | PM_TT | PM_SS | PM_FF |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | PMCM_TT | PMCM_SS | PMCM_FF |
-| int_step.settle_ns | at most 80 | SET_TT | SET_SS | SET_FF |
-| startup.settle_us | at most 2 | ST_TT | ST_SS | ST_FF |
+| disturb.dv_held_mv, worst of ten samples | at most 0.4 | not finished | not finished | not finished |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | not finished | not finished | not finished |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | not finished | not finished | not finished |
+| int_step.settle_ns | at most 80 | not finished | not finished | not finished |
+| startup.settle_us | at most 2 | not finished | not finished | not finished |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
@@ -142,7 +142,7 @@ table with its runs is `doc/design_review.rst`.
 | seq_tb, seq_reset | 0.02 each | as above |
 
 The CPU minutes are user plus system time from `/usr/bin/time`. The grid doubled detect_fast, and it
-should double zero_fast and detect_slow alike; those two were not timed again with it. CI_LINE
+should double zero_fast and detect_slow alike; those two were not timed again with it. The whole clean-clone run of .ci/run had not finished when this README was written.
 
 ## Tools
 

@@ -106,7 +106,7 @@ samples where a row asks for them. Rows marked (dev) come from single runs at tt
 | detect_fast.idd_ua | at most 400 at tt | 183 | | |
 | detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0906 | 0.0209 | 0.0953 |
 | detect_slow.idd_ua | at most 130 (stretch) | 90.7 | | |
-| zero_fast.residue_ps, worst of ten samples | at most 0.5 | 16 ps (10 samples, best 0.77) | 18 ps (2 samples, best 2.1) | not finished |
+| zero_fast.residue_ps, worst of ten samples | at most 0.5 | 16 ps (10 samples, best 0.77) | 44 ps (10 samples, best 2.1) | 18 ps (3 samples, best 7.4) |
 | zero-skew read without mismatch, with and without the tone (dev) | | 0.007 and 0.008 ps (0.028 ps at reltol 1e-5) | | |
 | disturb.dv_held_mv, worst of ten samples | at most 0.4 | not finished | not finished | not finished |
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | not finished | not finished | not finished |

@@ -108,11 +108,11 @@ samples where a row asks for them. Rows marked (dev) come from single runs at tt
 | detect_slow.idd_ua | at most 130 (stretch) | 90.7 | | |
 | zero_fast.residue_ps, worst of ten samples | at most 0.5 | 16 ps (10 samples, best 0.77) | 44 ps (10 samples, best 2.1) | 23 ps (10 samples, best 0.53) |
 | zero-skew read without mismatch, with and without the tone (dev) | | 0.007 and 0.008 ps (0.028 ps at reltol 1e-5) | | |
-| disturb.dv_held_mv, worst of ten samples | at most 0.4 | 0.607 mV (10 samples) | 50.2 mV (1 samples) | not finished |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | not finished | not finished | not finished |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | not finished | not finished | not finished |
-| int_step.settle_ns | at most 80 | not finished | not finished | not finished |
-| startup.settle_us | at most 2 | not finished | not finished | not finished |
+| disturb.dv_held_mv, worst of ten samples | at most 0.4 | 0.607 mV (10 samples) | 50.5 mV (10 samples) | 0.948 mV (10 samples) |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 | 75.2 / 74.1 | 72.8 / 72.6 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 | -41.2 / 70.1 | 78.9 / 77.0 |
+| int_step.settle_ns | at most 80 | 45.7 | 290.2 | 49.4 |
+| startup.settle_us | at most 2 | 0.96 | not finished | 0.78 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
@@ -142,7 +142,7 @@ table with its runs is `doc/design_review.rst`.
 | seq_tb, seq_reset | 0.02 each | as above |
 
 The CPU minutes are user plus system time from `/usr/bin/time`. The grid doubled detect_fast, and it
-should double zero_fast and detect_slow alike; those two were not timed again with it. The whole clean-clone run of .ci/run (started 06:36 on 2026-12-20, 8 cores) had not finished its disturb runs, short benches and faults when this README was written, about 100 minutes in, so its wall time and verdict are not recorded here.
+should double zero_fast and detect_slow alike; those two were not timed again with it. The whole .ci/run on a clean clone of commit f166e2c (HOME empty, shared/ beside it, 8 cores) ended SIGNOFF OPEN after 106 minutes and 740 CPU-minutes on 2026-12-20, with five development runs sharing the machine for its first half hour; the commits after it change only documents and pending reasons.
 
 ## Tools
 

@@ -112,7 +112,7 @@ samples where a row asks for them. Rows marked (dev) come from single runs at tt
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 | 75.2 / 74.1 | 72.8 / 72.6 |
 | ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 | -41.2 / 70.1 | 78.9 / 77.0 |
 | int_step.settle_ns | at most 80 | 45.7 | 290.2 | 49.4 |
-| startup.settle_us | at most 2 | 0.96 | not finished | 0.78 |
+| startup.settle_us | at most 2 | 0.96 | no figure (the fast copy settles in its starved state) | 0.78 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
@@ -124,8 +124,7 @@ of the changes (rows C2 to C5) estimated for the per-cell references, the summin
 floating J bus. The fast bench also prints the tap figures: the taps sit +22.7 mV (rising) and
 +13.2 mV (falling) from their mean at t_s against 2.5 mV, with slopes of +32.6 and -29.0 mV/ns that
 agree between the two taps within 0.2%; their levels still move by up to 50 uV a cycle, and the
-summing-node common mode moves by 31 mV over a read (dev). A cell marked "not finished" had no
-figure when this table was written; CI prints it. Every open item is listed with its figures in
+summing-node common mode moves by 31 mV over a read (dev). Every open item is listed with its figures in
 `signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
 table with its runs is `doc/design_review.rst`.
 

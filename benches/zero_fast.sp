@@ -5,9 +5,6 @@ zero_fast: whole detector, fast setting, reads at 0 ps and +2 ps in one transien
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
 
-* linear solver
-.option klu
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xh outp outn read en_ch phi_ch phi_ref vdda vddd whole_circuit

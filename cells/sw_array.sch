@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Replicas 0 to 3 track CMT_R and the reference tracks CMT_F. Both taps carry equal loads, so CMT_F has copies of the three idle replicas' tap switches. The active replica and the reference each connect the J bus to their own tap while they track. CMT_R, CMT_F and VCM_B must reach the five cells as matched stars.} 0 -400 0 0 0.4 0.4 {}
+T {Replicas 0 to 3 track CMT_R and the reference tracks CMT_F. Both taps carry equal loads, so CMT_F has copies of the three idle replicas' tap switches. While the reference tracks, its J-bus pair holds the J bus on CMT_F, and the active replica's pair holds the dummy bus JDP, JDN on CMT_R, so the two taps see the same bus. CMT_R, CMT_F and VCM_B must reach the five cells as matched stars.} 0 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=CMT_R}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=CMT_F}
 C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=PHI_SH0}
@@ -41,6 +41,9 @@ C {devices/iopin.sym} -600 1280 0 0 {name=p33 lab=VDDD}
 
 T {replicas 0 to 3} 0 -220 0 0 0.4 0.4 {}
 C {sw_cell.sym} 0 0 0 0 {name=x0}
+C {devices/lab_pin.sym} 100 -60 0 1 {name=l300 lab=JDP}
+C {devices/lab_pin.sym} 100 -40 0 1 {name=l301 lab=JDN}
+C {devices/lab_pin.sym} -100 120 0 0 {name=l302 lab=VDDA}
 C {devices/lab_pin.sym} -100 -120 0 0 {name=l1 lab=CMT_R}
 C {devices/lab_pin.sym} -100 -100 0 0 {name=l2 lab=PHI_SH0}
 C {devices/lab_pin.sym} -100 -80 0 0 {name=l3 lab=EN0}
@@ -54,6 +57,9 @@ C {devices/lab_pin.sym} -100 60 0 0 {name=l10 lab=VCM_B}
 C {devices/lab_pin.sym} -100 80 0 0 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} -100 100 0 0 {name=l12 lab=VDDD}
 C {sw_cell.sym} 600 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 700 -60 0 1 {name=l303 lab=JDP}
+C {devices/lab_pin.sym} 700 -40 0 1 {name=l304 lab=JDN}
+C {devices/lab_pin.sym} 500 120 0 0 {name=l305 lab=VDDA}
 C {devices/lab_pin.sym} 500 -120 0 0 {name=l13 lab=CMT_R}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l14 lab=PHI_SH1}
 C {devices/lab_pin.sym} 500 -80 0 0 {name=l15 lab=EN1}
@@ -67,6 +73,9 @@ C {devices/lab_pin.sym} 500 60 0 0 {name=l22 lab=VCM_B}
 C {devices/lab_pin.sym} 500 80 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l24 lab=VDDD}
 C {sw_cell.sym} 1200 0 0 0 {name=x2}
+C {devices/lab_pin.sym} 1300 -60 0 1 {name=l306 lab=JDP}
+C {devices/lab_pin.sym} 1300 -40 0 1 {name=l307 lab=JDN}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l308 lab=VDDA}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l25 lab=CMT_R}
 C {devices/lab_pin.sym} 1100 -100 0 0 {name=l26 lab=PHI_SH2}
 C {devices/lab_pin.sym} 1100 -80 0 0 {name=l27 lab=EN2}
@@ -80,6 +89,9 @@ C {devices/lab_pin.sym} 1100 60 0 0 {name=l34 lab=VCM_B}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1100 100 0 0 {name=l36 lab=VDDD}
 C {sw_cell.sym} 1800 0 0 0 {name=x3}
+C {devices/lab_pin.sym} 1900 -60 0 1 {name=l309 lab=JDP}
+C {devices/lab_pin.sym} 1900 -40 0 1 {name=l310 lab=JDN}
+C {devices/lab_pin.sym} 1700 120 0 0 {name=l311 lab=VDDA}
 C {devices/lab_pin.sym} 1700 -120 0 0 {name=l37 lab=CMT_R}
 C {devices/lab_pin.sym} 1700 -100 0 0 {name=l38 lab=PHI_SH3}
 C {devices/lab_pin.sym} 1700 -80 0 0 {name=l39 lab=EN3}
@@ -95,6 +107,9 @@ C {devices/lab_pin.sym} 1700 100 0 0 {name=l48 lab=VDDD}
 
 T {reference} 2400 -220 0 0 0.4 0.4 {}
 C {sw_cell.sym} 2400 0 0 0 {name=x4}
+C {devices/lab_pin.sym} 2500 -60 0 1 {name=l312 lab=JP}
+C {devices/lab_pin.sym} 2500 -40 0 1 {name=l313 lab=JN}
+C {devices/lab_pin.sym} 2300 120 0 0 {name=l314 lab=VDDA}
 C {devices/lab_pin.sym} 2300 -120 0 0 {name=l49 lab=CMT_F}
 C {devices/lab_pin.sym} 2300 -100 0 0 {name=l50 lab=PHI_REF}
 C {devices/lab_pin.sym} 2300 -80 0 0 {name=l51 lab=EN4}
@@ -210,3 +225,58 @@ C {devices/lab_pin.sym} 2020 1090 0 0 {name=l145 lab=REF}
 C {devices/lab_pin.sym} 1980 1120 0 0 {name=l146 lab=VDDD}
 C {devices/lab_pin.sym} 2020 1150 0 0 {name=l147 lab=REF}
 C {devices/lab_pin.sym} 2020 1120 0 0 {name=l148 lab=VSSA}
+
+T {J bus and dummy bus carry the same drains} 0 1260 0 0 0.4 0.4 {}
+T {The J bus has the reference's J-bus pair and five JOIN drains, the dummy bus four replicas' pairs. Each gets copies of what the other has. Copies share one draw, which a dummy load can afford.} 0 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MJB1P W=1 L=0.15 nf=1 mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l315 lab=JP}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l316 lab=VSSA}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l317 lab=CMT_F}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l318 lab=VSSA}
+T {as an idle replica's MJTP, from CMT_F, held off} 50 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MJB1N W=1 L=0.15 nf=1 mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l319 lab=JN}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l320 lab=VSSA}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l321 lab=CMT_F}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l322 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MJB2P W=0.5 L=0.15 nf=1 mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l323 lab=JP}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l324 lab=VDDD}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l325 lab=JP}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l326 lab=VSSA}
+T {as MJTDP of an idle replica, channel on} 850 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=MJB2N W=0.5 L=0.15 nf=1 mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l327 lab=JN}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l328 lab=VDDD}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l329 lab=JN}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l330 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MJD1P W=1 L=0.15 nf=1 mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l331 lab=JDP}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l332 lab=VSSA}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l333 lab=VCM_B}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l334 lab=VSSA}
+T {as the five JOIN switches, held off, sources near VCM_B as theirs} 1650 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MJD1N W=1 L=0.15 nf=1 mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1370 0 0 {name=l335 lab=JDN}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l336 lab=VSSA}
+C {devices/lab_pin.sym} 2020 1430 0 0 {name=l337 lab=VCM_B}
+C {devices/lab_pin.sym} 2020 1400 0 0 {name=l338 lab=VSSA}
+

@@ -17,6 +17,9 @@ C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=JN}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VCM_B}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSSA}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=VDDD}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=JTP}
+C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=JTN}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=VDDA}
 
 T {sampling capacitors} 0 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
@@ -53,15 +56,20 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l115 lab=ENB}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=l116 lab=VSSA}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l117 lab=VSSA}
 T {holds the track gates off while EN is low} 1650 -70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RVL W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RVL W=5.73 L=17.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l104 lab=VCM_B}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l105 lab=VL}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l106 lab=VSSA}
-T {1 k: 2 ns with CVL, so the last clock's kick is gone by the next sample} 1650 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CVL model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l107 lab=VL}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l108 lab=VSSA}
-T {local sampling reference, 2 pF: the other cell's edge can't reach it within ps} 2050 -10 0 0 0.25 0.25 {}
+T {1 k at 100 um2 for matching; 20 ns with CVL, well inside a cycle} 1650 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=CVL W=1200 L=2 nf=240 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l200 lab=VL}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l201 lab=VDDA}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l202 lab=VL}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l203 lab=VSSA}
+T {local sampling reference, 20 pF of gate held in inversion from VDDA: the cell's own tracking charge (about 4 fC) moves it by 0.2 mV, and no other cell's edge reaches it} 2050 -10 0 0 0.25 0.25 {}
 
 T {bottom-plate sampling} 0 120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS W=40 L=0.15 nf=8 mult=1
@@ -259,3 +267,78 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l84 lab=XFRB}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l85 lab=XFR}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l86 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l87 lab=VSSA}
+
+T {J bus tracking, released with the cell's track switches} 0 1320 0 0 0.4 0.4 {}
+T {The reference's pair holds the J bus on CMT_F and each replica's holds a copy of the bus on CMT_R, so both taps carry the same load and both clocks the same gates.} 0 1360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MJTP W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1410 0 0 {name=l204 lab=TAP}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l205 lab=CKD}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l206 lab=JTP}
+C {devices/lab_pin.sym} 20 1440 0 0 {name=l207 lab=VSSA}
+T {tracks with about the cells' lag on 6 fF of bus} 50 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1440 0 0 {name=MJTN W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1410 0 0 {name=l208 lab=TAP}
+C {devices/lab_pin.sym} 380 1440 0 0 {name=l209 lab=CKD}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l210 lab=JTN}
+C {devices/lab_pin.sym} 420 1440 0 0 {name=l211 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=MJTDP W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1410 0 0 {name=l212 lab=JTP}
+C {devices/lab_pin.sym} 780 1440 0 0 {name=l213 lab=CKDB}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l214 lab=JTP}
+C {devices/lab_pin.sym} 820 1440 0 0 {name=l215 lab=VSSA}
+T {half-size dummy on the bus} 850 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MJTDN W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1410 0 0 {name=l216 lab=JTN}
+C {devices/lab_pin.sym} 1180 1440 0 0 {name=l217 lab=CKDB}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l218 lab=JTN}
+C {devices/lab_pin.sym} 1220 1440 0 0 {name=l219 lab=VSSA}
+T {clock load while EN is low} 0 1560 0 0 0.4 0.4 {}
+T {The clock passes to CKX while EN is low, so the channel carries the same gates whether its replica runs or not.} 0 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MTXN W=4 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l220 lab=CK}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l221 lab=ENB}
+C {devices/lab_pin.sym} 20 1710 0 0 {name=l222 lab=CKX}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l223 lab=VSSA}
+T {as MTGN} 50 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1680 0 0 {name=MTXP W=8 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l224 lab=CK}
+C {devices/lab_pin.sym} 380 1680 0 0 {name=l225 lab=EN}
+C {devices/lab_pin.sym} 420 1710 0 0 {name=l226 lab=CKX}
+C {devices/lab_pin.sym} 420 1680 0 0 {name=l227 lab=VDDD}
+T {as MTGP} 450 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1680 0 0 {name=MXPD W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1650 0 0 {name=l228 lab=CKX}
+C {devices/lab_pin.sym} 780 1680 0 0 {name=l229 lab=EN}
+C {devices/lab_pin.sym} 820 1710 0 0 {name=l230 lab=VSSA}
+C {devices/lab_pin.sym} 820 1680 0 0 {name=l231 lab=VSSA}
+T {as MPD} 850 1710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MCKX W=36 L=0.15 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1650 0 0 {name=l232 lab=VL}
+C {devices/lab_pin.sym} 1180 1680 0 0 {name=l233 lab=CKX}
+C {devices/lab_pin.sym} 1220 1710 0 0 {name=l234 lab=VL}
+C {devices/lab_pin.sym} 1220 1680 0 0 {name=l235 lab=VSSA}
+T {the gates on CKD: M2P, M2N, MJTP, MJTN and the dummy driver, channel near VCM_B as theirs} 1250 1710 0 0 0.25 0.25 {}

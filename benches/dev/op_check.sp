@@ -14,5 +14,7 @@ tran 1p 10p
 meas tran tp0 find v(xsw.x1.tp) at=5p
 meas tran tn0 find v(xsw.x1.tn) at=5p
 meas tran jp0 find v(xsw.jp) at=5p
+meas tran jdp0 find v(xsw.jdp) at=5p
+meas tran vl0 find v(xsw.x1.vl) at=5p
 .endc
 .end

@@ -30,7 +30,8 @@ rref ref vcm_b 1k
 
 .control
 save v(phi1) v(xsw.x1.ckd) v(cmt_r) v(xsw.x1.tp) v(xsw.x1.b) v(xsw.x1.w) v(phir) v(xsw.x4.ckd) v(cmt_f) v(xsw.x4.tp)
-tran 1p 45n 30n
++ v(ck_src) v(xsw.jp) v(xsw.jdp) v(xsw.x1.vl) v(xsw.x4.vl) v(vcm_b)
+tran 1p 65n 30n
 meas tran t_ms when v(phi1)=0.95 fall=1 from=39n
 meas tran t_trk when v(xsw.x1.ckd)=0.95 fall=1 from=39n
 let trk_delay_ps = (t_trk - t_ms)*1e12
@@ -48,5 +49,34 @@ meas tran edge_r when v(phi1)=1.35 fall=1 from=39n
 meas tran edge_f when v(phi1)=0.45 fall=1 from=39n
 let gate_edge_mv_ps = 0.9/((edge_f-edge_r)*1e12)*1e3
 print gate_edge_mv_ps
+
+* J bus against CMT_F and the dummy bus against CMT_R at the release
+let jlag = v(cmt_f) - v(xsw.jp)
+let jdlag = v(cmt_r) - v(xsw.jdp)
+meas tran jlag_mv avg jlag from=39.0n to=39.8n
+meas tran jdlag_mv avg jdlag from=39.0n to=39.8n
+meas tran j_rel find v(xsw.jp) at=41n
+meas tran jd_rel find v(xsw.jdp) at=41n
+meas tran tp_rel find v(xsw.x1.tp) at=41n
+meas tran tf_rel find v(xsw.x4.tp) at=41n
+let j_minus_tops_mv = (j_rel - tf_rel)*1e3
+let jd_minus_tops_mv = (jd_rel - tp_rel)*1e3
+print jlag_mv jdlag_mv j_minus_tops_mv jd_minus_tops_mv
+
+* local references at the sample
+meas tran vl1 find v(xsw.x1.vl) at=t_ms
+meas tran vl4 find v(xsw.x4.vl) at=t_msr
+meas tran vcmb_ts find v(vcm_b) at=t_ms
+let vl1_mv = (vl1 - vcmb_ts)*1e3
+let vl4_mv = (vl4 - vcmb_ts)*1e3
+print vl1_mv vl4_mv
+
+* channel clock edge with its replica enabled (40 ns) and idle (60 ns)
+meas tran src_on when v(ck_src)=0.9 fall=1 from=39n
+meas tran phi_on when v(phi1)=0.9 fall=1 from=39n
+meas tran src_off when v(ck_src)=0.9 fall=1 from=59n
+meas tran phi_off when v(phi1)=0.9 fall=1 from=59n
+let idle_edge_shift_ps = ((phi_off - src_off) - (phi_on - src_on))*1e12
+print idle_edge_shift_ps
 .endc
 .end

@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 2020 1150 0 0 {name=l147 lab=REF}
 C {devices/lab_pin.sym} 2020 1120 0 0 {name=l148 lab=VSSA}
 
 T {J bus and dummy bus carry the same drains} 0 1260 0 0 0.4 0.4 {}
-T {The J bus has the reference's J-bus pair and five JOIN drains, the dummy bus four replicas' pairs. Each gets copies of what the other has. Copies share one draw, which a dummy load can afford.} 0 1300 0 0 0.25 0.25 {}
+T {The J bus has the reference's J-bus pair and six JOIN drains, the dummy bus four replicas' pairs and four JOIN drains. Each gets copies of what the other has. Copies share one draw, which a dummy load can afford.} 0 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MJB1P W=1 L=0.15 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 1220 1370 0 0 {name=l327 lab=JN}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l328 lab=VDDD}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l329 lab=JN}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l330 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MJD1P W=1 L=0.15 nf=1 mult=5
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MJD1P W=1 L=0.15 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -270,8 +270,8 @@ C {devices/lab_pin.sym} 1620 1370 0 0 {name=l331 lab=JDP}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l332 lab=VSSA}
 C {devices/lab_pin.sym} 1620 1430 0 0 {name=l333 lab=VCM_B}
 C {devices/lab_pin.sym} 1620 1400 0 0 {name=l334 lab=VSSA}
-T {as the five JOIN switches, held off, sources near VCM_B as theirs} 1650 1430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MJD1N W=1 L=0.15 nf=1 mult=5
+T {as JOIN switches, held off, sources near VCM_B as theirs: the J bus has six, the dummy bus four} 1650 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MJD1N W=1 L=0.15 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

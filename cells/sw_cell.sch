@@ -231,6 +231,23 @@ C {devices/lab_pin.sym} 420 970 0 0 {name=l68 lab=TN}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l69 lab=JOIN}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l70 lab=JN}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l71 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MJ2P W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l400 lab=TP}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l401 lab=JOIN}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l402 lab=JTP}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l403 lab=VSSA}
+T {joins the bus copy too, so the J bus and the dummy bus leave every transfer at one level} 850 1030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MJ2N W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l404 lab=TN}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l405 lab=JOIN}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l406 lab=JTN}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l407 lab=VSSA}
 
 T {transfer to the integrator bus} 0 1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MX W=2 L=0.15 nf=1 mult=1
@@ -269,7 +286,7 @@ C {devices/lab_pin.sym} 1220 1230 0 0 {name=l86 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l87 lab=VSSA}
 
 T {J bus tracking, released with the cell's track switches} 0 1320 0 0 0.4 0.4 {}
-T {The reference's pair holds the J bus on CMT_F and each replica's holds a copy of the bus on CMT_R, so both taps carry the same load and both clocks the same gates.} 0 1360 0 0 0.25 0.25 {}
+T {The reference's pair holds the J bus on CMT_F and each replica's holds a copy of the bus on CMT_R, so both taps carry the same load and both clocks the same gates. Both buses start a track from the joined tops' level, so both taps give up the same charge at the clock's rising edge.} 0 1360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MJTP W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

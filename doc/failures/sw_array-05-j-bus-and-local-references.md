@@ -39,3 +39,9 @@ still 0.47 mV below at t_s, the same in every cycle, so POL cancels it without m
 as the JOIN switches' opening charge: three switch halves (the active replica's MJ, the reference's
 MJ and MJ2) land on the J bus and one (the replica's MJ2) on the dummy bus, so the J bus starts each
 track lower. A JOIN-gated dummy on the dummy bus should balance it; it has not been tried.
+
+Under mismatch, the first tt sample of `signoff sim signoff/skewdet.toml zero_fast --corner tt
+--samples 2` (2026-12-20, the run stopped after that sample) gave a residue of 1.91 ps, against 5.22
+ps for the first sample of the same command on the design before these changes; the second sample
+before them gave 8.85 ps. The new devices may change the draw, so the two first samples need not be
+the same die.

@@ -75,18 +75,18 @@ C {devices/lab_pin.sym} 400 270 0 0 {name=l32 lab=VINN}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l33 lab=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l34 lab=VSSA}
 T {as RCM_P} 450 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CS_P model=cap_mim_m3_1 W=24.8 L=24.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CS_P model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l35 lab=VINP}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l36 lab=X}
-T {C_S 1.25 pF, sets the step at VIN} 850 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CS_N model=cap_mim_m3_1 W=24.8 L=24.8 MF=1 spiceprefix=X}
+T {C_S 1.75 pF, with C_INJ sets the ramp's length at VIN} 850 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CS_N model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l37 lab=VINN}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l38 lab=X}
 T {as CS_P} 1250 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CINJ1 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l39 lab=X}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l40 lab=D}
-T {C_INJ 8 pF in 2 pF units, keeps D's swing near rail to rail} 50 490 0 0 0.25 0.25 {}
+T {C_INJ 12 pF in 2 pF units, keeps D's swing near rail to rail} 50 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 500 0 0 {name=CINJ2 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 470 0 0 {name=l41 lab=X}
 C {devices/lab_pin.sym} 160 530 0 0 {name=l42 lab=D}
@@ -96,17 +96,23 @@ C {devices/lab_pin.sym} 320 530 0 0 {name=l44 lab=D}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 500 0 0 {name=CINJ4 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 470 0 0 {name=l45 lab=X}
 C {devices/lab_pin.sym} 480 530 0 0 {name=l46 lab=D}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RB W=0.69 L=780 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CINJ5 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l313 lab=X}
+C {devices/lab_pin.sym} 0 690 0 0 {name=l314 lab=D}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 660 0 0 {name=CINJ6 model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 630 0 0 {name=l315 lab=X}
+C {devices/lab_pin.sym} 160 690 0 0 {name=l316 lab=D}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RB W=0.69 L=728 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 470 0 0 {name=l47 lab=X}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l48 lab=VCM_IN}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l49 lab=VSSA}
-T {R_B 360 k, see below} 850 490 0 0 0.25 0.25 {}
+T {R_B 336 k, see below} 850 490 0 0 0.25 0.25 {}
 T {R_B C_INJ is set about two thirds above R_CM C_S. At equality a zero cancels the faster pole of VIN's common mode and leaves a single high-pass near 30 us. The extra R_B pushes VIN up slowly after each step, which offsets the droop of the taps' own high-pass. The ratio is of like parts, so it holds over corners.} 800 600 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 500 0 0 {name=CPX value=60f m=1}
+C {devices/capa.sym} 1200 500 0 0 {name=CPX value=85f m=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l50 lab=X}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l51 lab=VSSA}
 T {bottom plates of C_S and wire, estimate} 1250 490 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1600 500 0 0 {name=CPD value=200f m=1}
+C {devices/capa.sym} 1600 500 0 0 {name=CPD value=300f m=1}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l52 lab=D}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=l53 lab=VSSA}
 T {bottom plates of C_INJ and wire, estimate} 1650 490 0 0 0.25 0.25 {}
@@ -163,11 +169,11 @@ C {devices/lab_pin.sym} -20 1650 0 0 {name=l76 lab=INJ}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l77 lab=VSSA}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l78 lab=VSSA}
 T {input} 50 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l79 lab=N1}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l80 lab=N2}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l81 lab=VSSA}
-T {33 k, sets the ramp's delay with C_DLY} 450 1490 0 0 0.25 0.25 {}
+T {18 k, sets the ramp's delay with C_DLY} 450 1490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1650 0 0 {name=C_DLY model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1620 0 0 {name=l83 lab=N2}
 C {devices/lab_pin.sym} 400 1680 0 0 {name=l84 lab=VSSA}

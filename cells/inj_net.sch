@@ -169,11 +169,11 @@ C {devices/lab_pin.sym} -20 1650 0 0 {name=l76 lab=INJ}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l77 lab=VSSA}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l78 lab=VSSA}
 T {input} 50 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=47 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l79 lab=N1}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l80 lab=N2}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l81 lab=VSSA}
-T {18 k, sets the ramp's delay with C_DLY} 450 1490 0 0 0.25 0.25 {}
+T {22 k, sets the ramp's delay with C_DLY} 450 1490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1650 0 0 {name=C_DLY model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1620 0 0 {name=l83 lab=N2}
 C {devices/lab_pin.sym} 400 1680 0 0 {name=l84 lab=VSSA}

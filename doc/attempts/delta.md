@@ -9,8 +9,9 @@ schematic without mismatch.
 | Date | Design | delta rise (mV) | delta fall (mV) | slope rise / fall (mV/ns) | gain | tap_step_uv |
 |---|---|---|---|---|---|---|
 | 2026-12-20 | RC-delayed driver, C_S 1.25 pF, C_INJ 8 pF, R_DLY 33 kΩ (clean-clone sign-off run) | +22.7 | +13.2 | +32.6 / −29.0 | 0.0959 | 50.2 |
-| 2026-12-21 | same design, run again in this worktree | +22.74 | +13.21 | +32.63 / −29.00 | 0.0959 | 50.2 |
-| 2026-12-21 | C_S 1.75 pF, C_INJ 12 pF, R_B 336 kΩ, R_DLY 18 kΩ | A1_RISE | A1_FALL | A1_SLOPES | A1_GAIN | A1_STEP |
+| 2026-12-20 | same design, run again in this worktree | +22.74 | +13.21 | +32.63 / −29.00 | 0.0959 | 50.2 |
+| 2026-12-20 | C_S 1.75 pF, C_INJ 12 pF, R_B 336 kΩ, R_DLY 18 kΩ | +22.87 | +14.56 | +32.48 / −29.50 | 0.0976 | 46.2 |
+| 2026-12-20 | as above with R_DLY 22 kΩ, both ramps about 0.13 ns later | +18.83 | +18.17 | +32.60 / −29.58 | 0.0961 | 46.2 |
 
 ## Where delta comes from
 
@@ -59,4 +60,44 @@ keep R_B C_INJ at 1.67 times R_CM C_S, and R_DLY is cut so that the ramps start 
 
 The larger step raises the disturbance of the held samples in proportion: `signoff sim
 signoff/skewdet.toml disturb --corner tt --samples 0` gave 0.7245 mV with the second design
-(2026-12-21) against 0.545 mV before, with the specification's limit at 0.4 mV.
+(2026-12-20) against 0.545 mV before, with the specification's limit at 0.4 mV.
+
+## The longer ramp
+
+With C_S 1.75 pF and C_INJ 12 pF the idle plateaus of the replica tap are 386.5 and 515.3 mV, a
+swing of 129 mV. The rising ramp starts 1.5 ns and the falling one 1.6 ns before t_s, and both run
+linear from about t_s − 1.25 ns to t_s + 2.5 ns, so t_s has more than 1 ns of linear ramp on both
+sides. delta did not move, because the cells' bumps grew with the swing: +28.0 mV on the low plateau
+and +20.2 mV on the high one, 7.8 mV apart. The levels at t_s were 478.0 and 469.7 mV, so the
+alternating part was 4.2 mV and the common part 18.7 mV.
+
+To bring the two levels together, R_DLY went from 18 to 22 kΩ, which moves both ramps about 0.13 ns
+later. The levels at t_s were then 474.0 and 473.3 mV, an alternating part of 0.33 mV, and the common
+part stayed at 18.5 mV. The rising ramp now starts 1.35 ns and the falling one 1.45 ns before t_s.
+The slope is within about +15% and −11% of its value at t_s from t_s − 1 ns to t_s + 1 ns, leaving
+out the cells' own kick in the first 0.5 ns after t_s.
+
+## What is left
+
+The common part, about 18.7 mV, is the charge of the cells' track switches and is outside the
+injection network. Four tap-side switches (16 µm each on EN) raise both taps by 13 to 14 mV, about
+25 fC a switch against the taps' capacitance, and the clock-gated switches add 8 to 13 mV more. An
+equal dummy on each tap driven by the complement of EN, and a half-size dummy on the mid node MP and
+MN driven by the clock's complement, would cancel most of it. Smaller tap-side switches would shrink
+it in proportion but lengthen the tracking lag, which is already above its budget. With those
+dummies the level dependence of the charge, which now makes 3.9 mV of the alternating part, would
+shrink with it.
+
+## Tap settling
+
+tap_step_uv was 50.2 µV before and 46.2 µV with the longer ramp, against 10 µV. Starting the taps at
+VCM_B does not remove it, because the taps' settled mean is not VCM_B. With the cells running, the
+two-cycle mean of the replica tap is 455.3 mV within the first cycle of injection, about 5 mV above
+VCM_B, mostly from the cells' bumps, and it then falls by 0.03 to 0.07 mV a cycle pair with a rate
+that changes over the read frames. In the front end alone with the cells tracking (`signoff sim
+benches/dev/inj.toml inj_fast --corner tt --samples 0`, 2026-12-20) the tap's mean falls by
+0.42 mV/µs and the common mode of VINP and VINN, 3.8 mV above VCM_IN, by 0.16 mV/µs, so part of the
+drift is the input network's 30 µs settling. The settled levels depend on the cells' net charge and
+on the cycle, which is four times longer in the slow setting, so one set of initial conditions cannot
+serve both speeds. No initial condition for the taps or the input network was tried. The cells'
+dummies above would also remove most of the offset that the taps have to settle out.

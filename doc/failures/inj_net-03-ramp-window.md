@@ -13,11 +13,13 @@ is C_INJ in series with the two C_S and the VIN nodes. We raised C_S from 1.25 t
 from 8 to 12 pF, so the same 1.3 mA and the same swing of D give a ramp about 1.37 times longer at
 the same slope (129 mV at the taps). R_B went from 360 to 336 kΩ to keep R_B C_INJ at 1.67 times
 R_CM C_S, and the bottom-plate estimates CPX and CPD were scaled with their caps. R_DLY was cut from
-33 to 18 kΩ so that both ramps start about 1.5 ns before t_s.
+33 to 22 kΩ, which puts the taps at one level at t_s on rising and falling cycles (474.0 and
+473.3 mV).
 
-In `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` (2026-12-20) the ramps
-now run linear from about t_s − 1.25 ns to t_s + 2.5 ns, with slopes of +32.5 and −29.5 mV/ns at
-t_s and a gain of 0.0976 mV/ps/cycle. The cost is a larger common-mode step at VIN, and the held
-samples' disturbance rose with it from 0.545 to 0.7245 mV (`disturb` at tt). The tap's offset from
-its mean at t_s is mostly the cells' own track-switch charge, which the ramp cannot remove (see the
-attempts on delta).
+In `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` (2026-12-20) the rising
+ramp now starts 1.35 ns and the falling one 1.45 ns before t_s, the slope stays within about +15%
+and −11% of its value at t_s from t_s − 1 ns to t_s + 1 ns, the slopes at t_s are +32.6 and
+−29.6 mV/ns, and the gain is 0.0961 mV/ps/cycle. The cost is a larger common-mode step at VIN, and
+the held samples' disturbance rose with it from 0.545 to 0.7245 mV (`disturb` at tt, run with
+R_DLY at 18 kΩ). The tap's offset from its mean at t_s is mostly the cells' own track-switch charge,
+which the ramp cannot remove (see the attempts on delta).

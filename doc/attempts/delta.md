@@ -101,3 +101,10 @@ drift is the input network's 30 µs settling. The settled levels depend on the c
 on the cycle, which is four times longer in the slow setting, so one set of initial conditions cannot
 serve both speeds. No initial condition for the taps or the input network was tried. The cells'
 dummies above would also remove most of the offset that the taps have to settle out.
+
+## INJ sweep
+
+`signoff sim benches/dev/review.toml inj_early_fast --corner tt --samples 0` (INJ 0.3 ns earlier
+against t_s, 2026-12-20, run with R_DLY at 18 kΩ) gave a gain of 0.1000 mV/ps/cycle against 0.0976
+for the same design at nominal timing, 2.5% apart, with delta at +32.1 and +5.5 mV. Before the longer
+ramp the same sweep gave 0.148 against 0.0756.

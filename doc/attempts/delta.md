@@ -59,8 +59,8 @@ keep R_B C_INJ at 1.67 times R_CM C_S, and R_DLY is cut so that the ramps start 
 ## Cost
 
 The larger step raises the disturbance of the held samples in proportion: `signoff sim
-signoff/skewdet.toml disturb --corner tt --samples 0` gave 0.7245 mV with the second design
-(2026-12-20) against 0.545 mV before, with the specification's limit at 0.4 mV.
+signoff/skewdet.toml disturb --corner tt --samples 0` gave 0.7245 mV with R_DLY at 18 kΩ and
+0.706 mV at 22 kΩ (2026-12-20) against 0.545 mV before, with the specification's limit at 0.4 mV.
 
 ## The longer ramp
 

@@ -20,6 +20,5 @@ In `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` (2026-
 ramp now starts 1.35 ns and the falling one 1.45 ns before t_s, the slope stays within about +15%
 and −11% of its value at t_s from t_s − 1 ns to t_s + 1 ns, the slopes at t_s are +32.6 and
 −29.6 mV/ns, and the gain is 0.0961 mV/ps/cycle. The cost is a larger common-mode step at VIN, and
-the held samples' disturbance rose with it from 0.545 to 0.7245 mV (`disturb` at tt, run with
-R_DLY at 18 kΩ). The tap's offset from its mean at t_s is mostly the cells' own track-switch charge,
+the held samples' disturbance rose with it from 0.545 to 0.706 mV (`disturb` at tt). The tap's offset from its mean at t_s is mostly the cells' own track-switch charge,
 which the ramp cannot remove (see the attempts on delta).

@@ -108,3 +108,7 @@ dummies above would also remove most of the offset that the taps have to settle 
 against t_s, 2026-12-20, run with R_DLY at 18 kΩ) gave a gain of 0.1000 mV/ps/cycle against 0.0976
 for the same design at nominal timing, 2.5% apart, with delta at +32.1 and +5.5 mV. Before the longer
 ramp the same sweep gave 0.148 against 0.0756.
+
+`inj_late_fast` (INJ 0.3 ns later, run with R_DLY at 22 kΩ) gave 0.0916 against 0.0961 at nominal
+timing, 4.7% lower, with delta at +9.5 and +27.3 mV (0.089 against 0.0756 before the longer ramp).
+The early case was not run again at 22 kΩ, nor the slow cases.

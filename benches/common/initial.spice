@@ -13,3 +13,4 @@
 .ic v(xh.xdut.xsw.x4.tp)={vdd/4} v(xh.xdut.xsw.x4.tn)={vdd/4} v(xh.xdut.xsw.x4.b)={vdd/4} v(xh.xdut.xsw.x4.w)={vdd/4}
 .ic v(xh.xdut.xsw.x4.mp)={vdd/4} v(xh.xdut.xsw.x4.mn)={vdd/4}
 .ic v(xh.xdut.xsw.jp)={vdd/4} v(xh.xdut.xsw.jn)={vdd/4}
+.ic v(xh.xdut.xsw.jdp)={vdd/4} v(xh.xdut.xsw.jdn)={vdd/4}

@@ -19,5 +19,11 @@ a cycle against tens of fC of switch charge, so a step in the wrong place moves 
 
 The harness now adds a voltage source whose piecewise-linear corners fall every 2 ps over 300 ps
 around each sampling edge, once a fast cycle. Every run then steps through the sampling window on the
-same grid, and the reads at the sign-off tolerances agree with reltol 1e-5 within 5%. It doubles the
-CPU time of a whole-circuit run.
+same grid, and the reads at the sign-off tolerances agree with reltol 1e-5 within 5%.
+
+The CPU minutes in the table were taken with different numbers of runs sharing the machine, and the
+load alone moves a run's CPU time by a factor of 1.6, so the table does not show what the grid
+costs. Counted on a 170 ns slice of detect_fast (`signoff sim benches/dev/cpu.toml profile_fast`,
+2026-12-20), the grid adds 15% more accepted time points and 8.8% more Newton iterations. The window
+runs from 80.0 to 80.3 ns of every fast cycle, and at tt the sampling edges cross mid-supply at about
+80.28 ns, so the slower corners' edges may fall after it; that is not checked yet.

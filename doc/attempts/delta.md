@@ -12,6 +12,8 @@ schematic without mismatch.
 | 2026-12-20 | same design, run again in this worktree | +22.74 | +13.21 | +32.63 / −29.00 | 0.0959 | 50.2 |
 | 2026-12-20 | C_S 1.75 pF, C_INJ 12 pF, R_B 336 kΩ, R_DLY 18 kΩ | +22.87 | +14.56 | +32.48 / −29.50 | 0.0976 | 46.2 |
 | 2026-12-20 | as above with R_DLY 22 kΩ, both ramps about 0.13 ns later | +18.83 | +18.17 | +32.60 / −29.58 | 0.0961 | 46.2 |
+| 2026-12-20 | with the J bus tracking CMT_F, 20 pF local references and the summing-node refresh | +19.63 | +18.99 | +32.89 / −28.57 | 0.0978 | 83.7 |
+| 2026-12-20 | trial, not kept: a full-size dummy on the complement of EN beside each tap-side track switch, copies on CMT_F | +8.40 | +8.33 | +33.58 / −23.52 | 0.0899, sign_ok 0 | 45.0 |
 
 ## Where delta comes from
 
@@ -112,3 +114,13 @@ ramp the same sweep gave 0.148 against 0.0756.
 `inj_late_fast` (INJ 0.3 ns later, run with R_DLY at 22 kΩ) gave 0.0916 against 0.0961 at nominal
 timing, 4.7% lower, with delta at +9.5 and +27.3 mV (0.089 against 0.0756 before the longer ramp).
 The early case was not run again at 22 kΩ, nor the slow cases.
+
+## Tap-side dummies
+
+The last row tried the cells' side of the common part. Each cell got a 16 µm NMOS with drain and
+source on the tap and its gate on the complement of EN beside each tap-side track switch, and CMT_F
+got copies of the three idle replicas' dummies with their channels on. delta fell to +8.4 and
++8.3 mV, but the read at -2 ps came out at +0.95 mV against +2.39 mV at +2 ps (sign_ok 0, 4.6 ps of
+offset), and the two taps' slopes at t_s differed by 9.1% against 0.5% before. The dummies were not
+kept. Why the slopes parted has not been found; the dummies turn on and off 15 ns before and 10 ns
+after t_s, not at it, so the likelier cause is a load that differs between the taps during the ramp.

@@ -9,23 +9,28 @@ converts, and delivers the result as an analog integrator output.
 
 A reference clock is injected into the common mode of the AC-coupled input. A current-starved
 driver, delayed by an RC so that its ramp is centred on the sampling instant, drives node X between
-the two common-mode resistors, so the input common mode ramps by about 100 mV at about 30 mV/ns
-around t_s. The cells never see the differential input. They track two common-mode taps, each the
+the two common-mode resistors, so the taps ramp by about 130 mV at about 30 mV/ns, starting
+about 1.4 ns before t_s. The cells never see the differential input. They track two common-mode taps, each the
 midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica cells and CMT_F
 for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are tied by a 5 kOhm
 link so that their levels stay together.
 
 A replica cell on the channel's own sampling clock PHI_SH[k] and the reference cell on the central
-strobe PHI_REF sample their taps on their bottom plates, each against its own local reference (2 pF
-behind 1 kOhm from VCM_B). A skew of t between the two edges becomes a difference of S t between the
-two samples. After sampling, the replica's and the reference's tops are joined P to P and N to N,
-so the two cells act as two capacitors in series between the integrator's summing nodes, and charge
-flows only in proportion to the difference of their samples.
+strobe PHI_REF sample their taps on their bottom plates, each against its own local reference (20 pF
+of NMOS gate behind 1 kOhm from VCM_B). A skew of t between the two edges becomes a difference of S t
+between the two samples. After sampling, the replica's and the reference's tops are joined P to P and
+N to N through the J bus, so the two cells act as two capacitors in series between the integrator's
+summing nodes, and charge flows only in proportion to the difference of their samples. While the
+cells track, the J bus tracks CMT_F through the reference cell's own small switch pair, and each
+replica's pair holds a copy of the bus on CMT_R, so both taps and all five clocks carry the same
+load.
 
 The injection alternates every cycle and the polarity switches ahead of the fully differential
 integrator follow it, so the skew charge adds up in the integrator. The OTA is chopped at the cycle
 rate by choppers at its inputs and outputs, so its offset alternates and cancels over each pair of
-cycles. A read frame is one reset cycle, one warm-up cycle and N read cycles (4 fast, 2 slow); the
+cycles. Two small capacitors a side take turns on the summing nodes with CHOP and are set to VOCM
+while off, which holds the summing-node common mode from drifting over a read. A read frame is one
+reset cycle, one warm-up cycle and N read cycles (4 fast, 2 slow); the
 read is R = X(N) - X(0) with X = OUTP - OUTN, both taken in the same chop state. R is positive when
 the channel samples late, and the gain is R / (N t).
 
@@ -47,8 +52,8 @@ the channel samples late, and the gain is R / (N t).
 | Cell | Source | Contents |
 |---|---|---|
 | `inj_net` | `cells/inj_net.sch` | coupling caps, common-mode resistors and bridge caps, RC-delayed current-starved injection driver with its park, the two common-mode taps |
-| `sw_array` | `cells/sw_array.sch`, `cells/sw_cell.sch` | five copies of one sampling cell, the idle replicas' tap loads copied onto CMT_F, REF's dummy transfer drains |
-| `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset |
+| `sw_array` | `cells/sw_array.sch`, `cells/sw_cell.sch` | five copies of one sampling cell, the idle replicas' tap loads copied onto CMT_F, REF's dummy transfer drains, the J bus and its copy with their drains |
+| `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset, summing-node refresh |
 | `ota` | `cells/ota.sch` | two-stage Miller OTA with a cascoded input pair and common-mode feedback, two speeds |
 | `bias` | `cells/bias.sch` | current mirrors from IREF, VOCM and VCM_B dividers (both VDDA/4) |
 | `skewdet` | `spice/skewdet.spice` | top level: the five cells and the kit buffers that drive the phases |

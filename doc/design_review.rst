@@ -187,13 +187,16 @@ Second revision
    * - DR19, DR21
      - The live input rode through the cells; floating J buses carried the last sample.
      - serious
-     - The cells track common-mode taps. The J bus no longer tracks: tracking it through both cells
-       linked their tracking paths and scaled the gain (failure note on shared references); the tone
-       no longer reaches the tops, so a floating bus only needs to sit near their level.
+     - The cells track common-mode taps. The J bus tracks CMT_F through the reference cell's own
+       small pair and is released with it; each replica's pair holds a copy of the bus on CMT_R, so
+       no node is shared by the two cells' tracking paths (failure notes on shared references and on
+       the J bus and the local references).
      - zero_fast at 0 ps: with the tone -0.74 uV (0.007 ps); without the tone -0.43 uV (0.008 ps,
        `dr19_zero_no_tone`); without injection or tone -0.31 aC a side (DR18). The tone and the
        injection add nothing measurable at tt; the residue sits below the numerical spread of the
-       reads (tolerance row).
+       reads (tolerance row). Those runs predate the J-bus tracking; with it, the 20 pF references
+       and the refresh, zero_fast at 0 ps reads 0.072 ps (`signoff sim signoff/skewdet.toml
+       zero_fast --corner tt --samples 0`, 2026-12-20).
    * - DR20, DR27
      - The cells kicked the ADC's held samples (R1); a plain NMOS channel switch turned the injection
        into a differential error.
@@ -229,8 +232,11 @@ Second revision
      - The summing-node common mode drifts; only reset sets it.
      - serious
      - A half-size dummy on the sampling switch over-compensated (failure note on the dummy); it is
-       gone, and the remaining drift is listed. The switched-capacitor refresh is not built.
-     - detect_fast: 31 mV over a read (sum_cm_drift_mv), detect_slow 21 mV. Open.
+       gone. Two 20 fF caps a side take turns on the summing nodes with CHOP and are set to VOCM
+       while off.
+     - detect_fast: 14.8 mV over a read (sum_cm_drift_mv, 2026-12-20, with the J-bus changes), 31 mV
+       before the refresh; the refresh alone gave 19.2 mV and moved int_step's settling from 45.7 to
+       50.8 ns at tt.
    * - DR28
      - The CPU budget cannot meet 30 minutes.
      - serious
@@ -252,7 +258,9 @@ Second revision
        touch (failure note on shared references).
      - INJ moved by -0.3, 0 and +0.3 ns: fast gain 0.148, 0.0756 and 0.089; slow gain 0.198, 0.0774
        and 0.061 (`signoff sim benches/dev/review.toml inj_early_fast`, `inj_late_fast`,
-       `inj_early_slow`, `inj_late_slow`, and detect_fast and detect_slow). Outside +-20%: open.
+       `inj_early_slow`, `inj_late_slow`, and detect_fast and detect_slow), outside +-20%. With the
+       129 mV ramp (failure note on the ramp window) the fast gain moved by +2.5% early and -4.7%
+       late (same commands, 2026-12-20). The slow sweep has not been run again: open.
    * - DR31
      - The summing-node common mode leaks into the read through the bus difference.
      - serious
@@ -270,21 +278,24 @@ Second revision
      - serious
      - R_L of 5 kOhm ties the taps; the benches judge the tap levels at every t_s.
      - detect_fast: the two taps agree at t_s within 0.2 mV and their slopes within 0.2%; their
-       levels still change by up to 50 uV a cycle in the judged frames (tap_step_uv), against 10 uV.
+       levels still change by up to 50 uV a cycle in the judged frames (tap_step_uv), against 10 uV,
+       and by 84 uV with the J-bus changes (detect_fast at tt, 2026-12-20).
        Two frames at +2 ps read 12.15 and 11.91 aC a side, 2% apart (`read_repeat`). Open.
    * - DR37
      - Unequal tap loads turn delta into skew.
      - serious
      - CMT_F carries copies of the three idle replicas' tap switches.
-     - slope mismatch of the taps at t_s 0.19% (detect_fast, slope_mismatch_pct).
+     - slope mismatch of the taps at t_s 0.19% (detect_fast, slope_mismatch_pct), 0.52% with the J
+       bus and its copy (2026-12-20).
    * - DR38
      - The common mode's own high-pass makes delta large.
      - serious
      - R_CM 1.38 MOhm with 14 pF of C_CP, R_T 2 MOhm, a parked driver so the injection starts from
        a half step, and an RC delay that centres the ramp on t_s.
      - delta at t_s +22.7 mV rising and +13.2 mV falling, slopes +32.6 and -29.0 mV/ns (detect_fast);
-       +23.8 and +14.9 mV slow (detect_slow). The cells' own clock edges lower the plateau after t_s,
-       so the two-cycle mean sits below the ramp. Open, see the pending list.
+       +23.8 and +14.9 mV slow (detect_slow). With a 129 mV ramp started 1.4 ns before t_s the two
+       directions agree within 0.7 mV, +19.6 and +19.0 mV (detect_fast at tt, 2026-12-20); the common
+       part is the track switches' channel charge while the cells track (attempts on delta). Open.
    * - DR33, DR34, DR35
      - EN stayed on; confidence over thirty samples; reset fought the OTA.
      - minor
@@ -310,8 +321,8 @@ The changes made to the second revision while it was built (a sampling reference
 tracking, the EN-gated top-side track switch, the W clamp, no sampling-switch dummy, CHOP equal to
 POL, the injection park and the RC-delayed driver) were reviewed afterwards by one reader who had
 only the specification, the plan and a list of the changes. The reader worked hand estimates and a
-small common-mode model; no circuit was simulated in the review. None of these rows is fixed yet;
-each waits for the corner and mismatch work.
+small common-mode model; no circuit was simulated in the review. C2, C3, C4, C5 and C7 were then
+built; the last column gives their runs.
 
 .. list-table::
    :header-rows: 1
@@ -335,13 +346,16 @@ each waits for the corner and mismatch work.
      - serious
      - C_VL near 20 pF (a MOS capacitor), or VL from a low-impedance source, and R_VL sized for
        matching.
-     - zero_fast with mismatch samples; not run.
+     - Built: 20 pF of NMOS gate behind 1 kOhm of res_high_po at 100 um2. VL at t_s +0.77 mV from
+       VCM_B against -8.83 mV before (`signoff sim benches/dev/top.toml sw_timing --corner tt
+       --samples 0`, 2026-12-20). The first tt mismatch sample of zero_fast read 1.91 ps against 5.22
+       ps before; no more samples were run outside CI.
    * - C3
      - The summing-node drift (31 mV a read) with the tops' 75 fF to ground and 0.4 fF of cap
        mismatch per line gives about 3.7 aC a read, 0.31 ps a cycle, 0.39 at ff.
      - serious
      - Build the switched-capacitor refresh, so the step is the same every cycle.
-     - detect_fast sum_cm_drift_mv; zero_fast with mismatch.
+     - Built: detect_fast sum_cm_drift_mv 14.8 mV at tt (row DR25).
    * - C4
      - The ramp midpoint leads its centre by the source impedance times C_CP (about 0.7 ns), so a
        small delta and a +-1 ns linear margin cannot both hold; INJ 0.5 ns late raises the slope at
@@ -349,14 +363,20 @@ each waits for the corner and mismatch work.
      - serious
      - A longer ramp (about 130 mV at the taps) with t_s on its midpoint, or the plan's fallback of a
        bootstrapped track gate.
-     - the INJ sweep rows of DR30.
+     - Built: a 129 mV ramp that starts 1.35 and 1.45 ns before t_s; the fast INJ sweep within 5%
+       (row DR30).
    * - C5
      - The floating J bus holds last cycle's tap level; at JOIN about 90 to 180 aC land on the tops,
        0.1 to 0.2 ps a cycle through cap mismatch.
      - serious
      - Track the bus on CMT_F through its own small switch on PHI_REF, with an equal static dummy load
        on CMT_R, and balance the clock loads.
-     - zero_fast with mismatch samples; not run.
+     - Built, with a clocked copy of the bus on CMT_R in place of a static load, because the J bus
+       draws its charge at every clock edge. Every cell also joins its tops to its own bus output, so
+       the two buses leave each transfer at one level. detect_fast at tt: +0.804 and -0.754 mV at
+       +-2 ps, 0.072 ps at 0 ps in zero_fast (2026-12-20). A fixed 0.47 mV remains between CMT_R and
+       CMT_F at t_s, read as the JOIN switches' charge landing three halves on the J bus and one on
+       the copy (failure note on the J bus and the local references); not yet mended.
    * - C6
      - Tracking lag 18 ps at tt and 24 ps at ss against 10 ps; track switches open 37 ps after the
        sampling switch at ss.
@@ -369,7 +389,8 @@ each waits for the corner and mismatch work.
        sample.
      - minor
      - A dummy gate load switched in while EN is low.
-     - not run.
+     - Built: the channel's edge moves by 0.71 ps between idle and enabled against 9.1 ps before
+       (sw_timing at tt, 2026-12-20).
    * - C8
      - The reset's unity-gain loop is the highest feedback factor and is not in ota_loop.
      - minor

@@ -291,84 +291,3 @@ C {devices/lab_pin.sym} 1580 1930 0 0 {name=l121 lab=SUM_N}
 C {devices/lab_pin.sym} 1540 1960 0 0 {name=l122 lab=RSTB}
 C {devices/lab_pin.sym} 1580 1990 0 0 {name=l123 lab=SUM_N}
 C {devices/lab_pin.sym} 1580 1960 0 0 {name=l124 lab=VSSA}
-T {summing-node refresh} 300 2120 0 0 0.4 0.4 {}
-T {Two 20 fF caps a side take turns on the summing nodes, swapped with CHOP outside the transfer. The one that comes off is set to VOCM, so every cycle pulls the summing common mode a third of the way back to VOCM. The summing nodes differ only by the OTA's chopped offset, so the differential charge they take cancels over two cycles.} 300 2160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2280 0 0 {name=MRA1 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2250 0 0 {name=l125 lab=SUM_P}
-C {devices/lab_pin.sym} 280 2280 0 0 {name=l126 lab=PC}
-C {devices/lab_pin.sym} 320 2310 0 0 {name=l127 lab=RAP}
-C {devices/lab_pin.sym} 320 2280 0 0 {name=l128 lab=VSSA}
-T {smallest switch, 20 fF settles in well under a ns} 350 2320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2280 0 0 {name=MRA2 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2250 0 0 {name=l129 lab=SUM_N}
-C {devices/lab_pin.sym} 700 2280 0 0 {name=l130 lab=PC}
-C {devices/lab_pin.sym} 740 2310 0 0 {name=l131 lab=RAN}
-C {devices/lab_pin.sym} 740 2280 0 0 {name=l132 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2280 0 0 {name=MRA3 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2250 0 0 {name=l133 lab=RAP}
-C {devices/lab_pin.sym} 1120 2280 0 0 {name=l134 lab=PCB}
-C {devices/lab_pin.sym} 1160 2310 0 0 {name=l135 lab=VOCM}
-C {devices/lab_pin.sym} 1160 2280 0 0 {name=l136 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2280 0 0 {name=MRA4 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 2250 0 0 {name=l137 lab=RAN}
-C {devices/lab_pin.sym} 1540 2280 0 0 {name=l138 lab=PCB}
-C {devices/lab_pin.sym} 1580 2310 0 0 {name=l139 lab=VOCM}
-C {devices/lab_pin.sym} 1580 2280 0 0 {name=l140 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2440 0 0 {name=MRB1 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2410 0 0 {name=l141 lab=SUM_P}
-C {devices/lab_pin.sym} 280 2440 0 0 {name=l142 lab=PCB}
-C {devices/lab_pin.sym} 320 2470 0 0 {name=l143 lab=RBP}
-C {devices/lab_pin.sym} 320 2440 0 0 {name=l144 lab=VSSA}
-T {one PC and one PCB switch on each summing node, each the other's dummy} 350 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2440 0 0 {name=MRB2 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2410 0 0 {name=l145 lab=SUM_N}
-C {devices/lab_pin.sym} 700 2440 0 0 {name=l146 lab=PCB}
-C {devices/lab_pin.sym} 740 2470 0 0 {name=l147 lab=RBN}
-C {devices/lab_pin.sym} 740 2440 0 0 {name=l148 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2440 0 0 {name=MRB3 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 2410 0 0 {name=l149 lab=RBP}
-C {devices/lab_pin.sym} 1120 2440 0 0 {name=l150 lab=PC}
-C {devices/lab_pin.sym} 1160 2470 0 0 {name=l151 lab=VOCM}
-C {devices/lab_pin.sym} 1160 2440 0 0 {name=l152 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2440 0 0 {name=MRB4 W=0.42 L=0.15 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 2410 0 0 {name=l153 lab=RBN}
-C {devices/lab_pin.sym} 1540 2440 0 0 {name=l154 lab=PC}
-C {devices/lab_pin.sym} 1580 2470 0 0 {name=l155 lab=VOCM}
-C {devices/lab_pin.sym} 1580 2440 0 0 {name=l156 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2620 0 0 {name=CRAP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2590 0 0 {name=l157 lab=RAP}
-C {devices/lab_pin.sym} 300 2650 0 0 {name=l158 lab=VSSA}
-T {about 20 fF, two thirds of Cf} 350 2560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2620 0 0 {name=CRAN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 2590 0 0 {name=l159 lab=RAN}
-C {devices/lab_pin.sym} 720 2650 0 0 {name=l160 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 2620 0 0 {name=CRBP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 2590 0 0 {name=l161 lab=RBP}
-C {devices/lab_pin.sym} 1140 2650 0 0 {name=l162 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2620 0 0 {name=CRBN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 2590 0 0 {name=l163 lab=RBN}
-C {devices/lab_pin.sym} 1560 2650 0 0 {name=l164 lab=VSSA}

@@ -9,6 +9,6 @@ with "timestep too small" at the output of the channel clock's and2 gate, whose 
 inside the window, and printed no figure.
 
 The window went back to 80.0 to 80.3 ns, which has run at all three corners. The ss reads are taken
-without the grid, and the pending list says so. A window that reaches the slow corner's edges needs
-grid points placed so that none lands within a few fs of a source's own breakpoint, and a run at
-every corner before it goes into CI.
+without the grid, and the pending list says so. Why the solver failed at that forced point has not
+been found. A window that reaches the slow corner's edges needs that cause found first, and a run of
+every whole-circuit bench at every corner before it goes into CI.

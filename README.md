@@ -28,9 +28,7 @@ load.
 The injection alternates every cycle and the polarity switches ahead of the fully differential
 integrator follow it, so the skew charge adds up in the integrator. The OTA is chopped at the cycle
 rate by choppers at its inputs and outputs, so its offset alternates and cancels over each pair of
-cycles. Two small capacitors a side take turns on the summing nodes with CHOP and are set to VOCM
-while off, which holds the summing-node common mode from drifting over a read. A read frame is one
-reset cycle, one warm-up cycle and N read cycles (4 fast, 2 slow); the
+cycles. A read frame is one reset cycle, one warm-up cycle and N read cycles (4 fast, 2 slow); the
 read is R = X(N) - X(0) with X = OUTP - OUTN, both taken in the same chop state. R is positive when
 the channel samples late, and the gain is R / (N t).
 
@@ -53,7 +51,7 @@ the channel samples late, and the gain is R / (N t).
 |---|---|---|
 | `inj_net` | `cells/inj_net.sch` | coupling caps, common-mode resistors and bridge caps, RC-delayed current-starved injection driver with its park, the two common-mode taps |
 | `sw_array` | `cells/sw_array.sch`, `cells/sw_cell.sch` | five copies of one sampling cell, the idle replicas' tap loads copied onto CMT_F, REF's dummy transfer drains, the J bus and its copy with their drains |
-| `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset, summing-node refresh |
+| `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset |
 | `ota` | `cells/ota.sch` | two-stage Miller OTA with a cascoded input pair and common-mode feedback, two speeds |
 | `bias` | `cells/bias.sch` | current mirrors from IREF, VOCM and VCM_B dividers (both VDDA/4) |
 | `skewdet` | `spice/skewdet.spice` | top level: the five cells and the kit buffers that drive the phases |

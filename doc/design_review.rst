@@ -195,7 +195,7 @@ Second revision
        `dr19_zero_no_tone`); without injection or tone -0.31 aC a side (DR18). The tone and the
        injection add nothing measurable at tt; the residue sits below the numerical spread of the
        reads (tolerance row). Those runs predate the J-bus tracking; with it, the 20 pF references
-       and the refresh, zero_fast at 0 ps reads 0.072 ps (`signoff sim signoff/skewdet.toml
+       and the refresh of row E1, zero_fast at 0 ps read 0.072 ps (`signoff sim signoff/skewdet.toml
        zero_fast --corner tt --samples 0`, 2026-12-20).
    * - DR20, DR27
      - The cells kicked the ADC's held samples (R1); a plain NMOS channel switch turned the injection
@@ -232,11 +232,12 @@ Second revision
      - The summing-node common mode drifts; only reset sets it.
      - serious
      - A half-size dummy on the sampling switch over-compensated (failure note on the dummy); it is
-       gone. Two 20 fF caps a side take turns on the summing nodes with CHOP and are set to VOCM
-       while off.
-     - detect_fast: 14.8 mV over a read (sum_cm_drift_mv, 2026-12-20, with the J-bus changes), 31 mV
-       before the refresh; the refresh alone gave 19.2 mV and moved int_step's settling from 45.7 to
-       50.8 ns at tt.
+       gone. The J bus that tracks CMT_F brought the drift under 30 mV. A switched-capacitor refresh
+       was built and taken out again, because its charge reached Cf without passing the polarity
+       switches (failure note on the unchopped refresh, row E1).
+     - detect_fast: 31 mV over a read before the J-bus changes, 23.7 mV with them (sum_cm_drift_mv,
+       `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0`, 2026-12-20); the
+       refresh gave 19.2 mV alone and 14.8 mV with the J bus.
    * - DR28
      - The CPU budget cannot meet 30 minutes.
      - serious
@@ -321,8 +322,8 @@ The changes made to the second revision while it was built (a sampling reference
 tracking, the EN-gated top-side track switch, the W clamp, no sampling-switch dummy, CHOP equal to
 POL, the injection park and the RC-delayed driver) were reviewed afterwards by one reader who had
 only the specification, the plan and a list of the changes. The reader worked hand estimates and a
-small common-mode model; no circuit was simulated in the review. C2, C3, C4, C5 and C7 were then
-built; the last column gives their runs.
+small common-mode model; no circuit was simulated in the review. C2, C4, C5 and C7 were then
+built, and C3's refresh was built and taken out again (row E1); the last column gives their runs.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +356,7 @@ built; the last column gives their runs.
        mismatch per line gives about 3.7 aC a read, 0.31 ps a cycle, 0.39 at ff.
      - serious
      - Build the switched-capacitor refresh, so the step is the same every cycle.
-     - Built: detect_fast sum_cm_drift_mv 14.8 mV at tt (row DR25).
+     - Built, then taken out (row E1); the drift is under 30 mV without it (row DR25).
    * - C4
      - The ramp midpoint leads its centre by the source impedance times C_CP (about 0.7 ns), so a
        small delta and a +-1 ns linear margin cannot both hold; INJ 0.5 ns late raises the slope at
@@ -374,7 +375,7 @@ built; the last column gives their runs.
      - Built, with a clocked copy of the bus on CMT_R in place of a static load, because the J bus
        draws its charge at every clock edge. Every cell also joins its tops to its own bus output, so
        the two buses leave each transfer at one level. detect_fast at tt: +0.804 and -0.754 mV at
-       +-2 ps, 0.072 ps at 0 ps in zero_fast (2026-12-20). A fixed 0.47 mV remains between CMT_R and
+       +-2 ps, 0.072 ps at 0 ps in zero_fast (2026-12-20, with the refresh of row E1). A fixed 0.47 mV remains between CMT_R and
        CMT_F at t_s, read as the JOIN switches' charge landing three halves on the J bus and one on
        the copy (failure note on the J bus and the local references); not yet mended.
    * - C6

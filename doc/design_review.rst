@@ -397,3 +397,84 @@ built, and C3's refresh was built and taken out again (row E1); the last column 
      - minor
      - Add the reset loop, both CHOP states, to ota_loop.
      - not run; int_step shows no ringing after release at tt.
+
+Review of the second round of changes
+-------------------------------------
+
+The J-bus tracking, the 20 pF local references, the idle clock load, the summing-node refresh, the
+longer injection ramp and the tap-side dummy trial were reviewed by one more reader who had only the
+specification, the plan and a list of the changes with their figures at tt. The reader worked hand
+estimates and a small numpy model of the read under cap mismatch; no circuit was simulated in the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The refresh caps join the summing nodes about 80 mV from their reset level and hand over
+       about 1.6 fC a side every cycle without passing the polarity switches, so the P and N caps'
+       mismatch (0.9% at 20 fF) leaves about 14 aC a cycle in X, 3.3 ps a cycle at one sigma.
+     - serious
+     - The refresh is taken out (failure note on the unchopped refresh). A refresh that comes back
+       hands its charge over through the polarity switches or alternates each cap between the sides.
+     - zero_fast with ten mismatch samples at each corner, in CI without the refresh.
+   * - E2
+     - A summing-node common-mode move v between X(0) and X(N) gives v times the Cf mismatch (0.72%
+       at 30 fF) in X: 0.28 ps a cycle at 15 mV, about 0.45 ps at 24 mV. The plan's 30 mV is ten
+       times too loose for its own zero-skew sum.
+     - serious
+     - Hold the summing-node common mode at one level at X(0) and X(N), for example a refresh towards
+       VCM_B through the polarity switches, or strobe X(0) after the common mode has settled.
+     - Open; zero_fast with mismatch printing the summing-node common mode at both strobes.
+   * - E3
+     - The held samples' disturbance grew with the longer ramp, 0.706 mV against 0.545 mV and the
+       0.4 mV limit. A ramp of about 20 mV/ns and 52 mV would give an estimated 0.28 to 0.37 mV at a
+       gain near 0.065 mV/ps/cycle.
+     - serious
+     - Trade step and slope against the gain and kT/C rows.
+     - Open; disturb at tt at two or three step sizes with C_S fixed.
+   * - E4
+     - The taps' slope difference (0.52%, about 12 fF of load) times the alternating part of delta
+       is skew: 0.05 ps at tt, but the +-0.3 ns INJ sweep moves that part by about 9 mV, 1.6 ps a
+       cycle. The sweep recorded only the gain.
+     - serious
+     - Load CMT_F with three whole copies of the cell with EN held low, so every device added to the
+       cell lands on both taps; make the INJ timing follow t_s.
+     - Open; zero_fast at INJ -0.3, 0 and +0.3 ns printing the residue and delta's two parts.
+   * - E5
+     - At the start of tracking the tops and both buses return from the last sample and take a charge
+       from each tap whose sign follows the injection; R_L leaves 61% of any difference between the
+       two taps' paths at t_s, so each fF of difference is about 0.55 ps a cycle.
+     - serious (not sized by hand)
+     - Cut R_L's time constant to about 2 ns; draw the J bus and its copy as copies.
+     - Open; zero_fast with 1 fF planted on the bus copy, on a copy of the netlist.
+   * - E6
+     - The taps still move 84 uV a cycle in the judged frames, so the fixed 0.47 mV between them
+       cancels only while it stays constant within about 1%.
+     - minor
+     - Settle the frames (pending row on tap settling).
+     - Open.
+   * - E7
+     - The idle clock load must copy every gate that CKD carries, the J pair and the CKDB inverter
+       included, or the channel edge moves by about 1 ps between enabled and idle.
+     - minor
+     - The copy holds the gates on CKD; CKD is pulled low by MPD while EN is low.
+     - sw_timing at tt: 0.71 ps between idle and enabled (2026-12-20).
+   * - E8
+     - The local references' MOS caps sit on VDDA, so a VDDA dip that follows the injection enters
+       every VL, about 1 ps a cycle per 7.5 mV through cap mismatch; an ideal VDDA cannot show it.
+     - minor
+     - Refer the cap to VSSA, or show the effect with a realistic supply impedance.
+     - Open.
+   * - E9
+     - The tap-side dummy trial added about 265 fF of on-channel load, about the 9% slope difference
+       seen, and its 4.6 ps offset fits 9% of delta's alternating part.
+     - none (trial not kept)
+     - The dummies were not kept (attempts on delta).
+     - detect_fast at tt with the trial: sign_ok 0 (2026-12-20).

@@ -96,55 +96,67 @@ no settling.
 ## Results
 
 The second revision is judged on the schematic with estimated wire loads; nothing is drawn yet. The
-table gives the figures of the whole `signoff run` that `.ci/run` made on a clean clone on 2026-12-20
-(reltol 1e-4, chgtol 1e-15, KLU, with the 2 ps sampling-window grid), with ten fixed-seed mismatch
-samples where a row asks for them. Rows marked (dev) come from single runs at tt without mismatch
-(`signoff sim CONFIG BENCH --corner tt --samples 0`, 2026-12-20, CONFIG named in
-`doc/design_review.rst`).
+table gives the figures of a `.ci/run` on a clean clone of commit 1cdd98b (HOME empty, shared/ beside
+it, 8 cores, reltol 1e-4, chgtol 1e-15, KLU, with the 2 ps sampling-window grid) started on
+2026-12-20, as far as that run had gone when this table was written: it had finished detect_fast
+and detect_slow at the three corners and twelve of the thirty zero_fast samples (the ten at tt and
+two at ss_n40C_1v62). Cells marked (f166e2c) come from the whole `signoff run` of the previous clean-clone CI, on commit f166e2c of
+2026-12-20, before the J bus tracked CMT_F, the references grew to 20 pF and the ramp to 129 mV.
+Rows marked (dev) come from single runs at tt without mismatch (`signoff sim CONFIG BENCH --corner
+tt --samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`).
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0959 | 0.0108 | 0.0987 |
-| detect_fast.sign_ok | 1 | 1 (+0.758 mV at +2 ps, -0.769 mV at -2 ps) | 0 (-0.058, -0.229 mV) | 1 (+0.844, -0.726 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 183 | | |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0906 | 0.0209 | 0.0953 |
-| detect_slow.idd_ua | at most 130 (stretch) | 90.7 | | |
-| zero_fast.residue_ps, worst of ten samples | at most 0.5 | 16 ps (10 samples, best 0.77) | 44 ps (10 samples, best 2.1) | 23 ps (10 samples, best 0.53) |
-| zero-skew read without mismatch, with and without the tone (dev) | | 0.007 and 0.008 ps (0.028 ps at reltol 1e-5) | | |
-| disturb.dv_held_mv, worst of ten samples | at most 0.4 | 0.607 mV (10 samples) | 50.5 mV (10 samples) | 0.948 mV (10 samples) |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 | 75.2 / 74.1 | 72.8 / 72.6 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 | -41.2 / 70.1 | 78.9 / 77.0 |
-| int_step.settle_ns | at most 80 | 45.7 | 290.2 | 49.4 |
-| startup.settle_us | at most 2 | 0.96 | no figure (the fast copy settles in its starved state) | 0.78 |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0976 | -0.312 | 0.107 |
+| detect_fast.sign_ok | 1 | 1 (+0.785 mV at +2 ps, -0.769 mV at -2 ps) | 0 (-1.23, +3.73 mV) | 1 (+0.917, -0.784 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 185 | | |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 24.5 | 342 | 25.0 |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0932 | 0.0149 | 0.103 |
+| detect_slow reads at +2 and -2 ps | | +0.313, -0.429 mV | +0.001, -0.118 mV | +0.311, -0.511 mV |
+| detect_slow.idd_ua | at most 130 (stretch) | 91.2 | | |
+| zero_fast.residue_ps | at most 0.5 | 23.7 ps worst of ten (best 0.021) | 3.6 and 13.9 ps in the two samples finished; 44 ps worst of ten (f166e2c) | 23 ps worst of ten (f166e2c) |
+| detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.023 | 1.01 | 0.160 |
+| disturb.dv_held_mv | at most 0.4 | 0.706 mV (dev, no mismatch, with the longer ramp before the J-bus changes); 0.607 mV worst of ten (f166e2c) | 50.5 mV (f166e2c) | 0.948 mV (f166e2c) |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 (f166e2c) | 75.2 / 74.1 (f166e2c) | 72.8 / 72.6 (f166e2c) |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 (f166e2c) | -41.2 / 70.1 (f166e2c) | 78.9 / 77.0 (f166e2c) |
+| int_step.settle_ns | at most 80 | 45.7 (f166e2c) | 290.2 (f166e2c) | 49.4 (f166e2c) |
+| startup.settle_us | at most 2 | 0.96 (f166e2c) | no figure (f166e2c) | 0.78 (f166e2c) |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
-At tt the detector reads the right sign with a gain near the 0.1 mV/ps/cycle that the slope and the
-cap ratio predict, the gains at ff_125C_1v98 are within 6% of it, and the zero-skew read without
-mismatch is a few hundredths of a ps. The slow corner does not work yet, because the fast OTA has no
-input headroom there, and the mismatch samples read several ps at zero skew, about what the review
-of the changes (rows C2 to C5) estimated for the per-cell references, the summing-node drift and the
-floating J bus. The fast bench also prints the tap figures: the taps sit +22.7 mV (rising) and
-+13.2 mV (falling) from their mean at t_s against 2.5 mV, with slopes of +32.6 and -29.0 mV/ns that
-agree between the two taps within 0.2%; their levels still move by up to 50 uV a cycle, and the
-summing-node common mode moves by 31 mV over a read (dev). Every open item is listed with its figures in
+The OTA, int_caps, bias and the sequencer did not change between the two commits, so their rows
+carry over; the disturbance does not, because the ramp changed. At tt and ff_125C_1v98 the detector reads the right sign with a gain near the 0.1 mV/ps/cycle
+that the slope and the cap ratio predict, and without mismatch the two reads' offset is 0.02 ps. The
+slow corner does not work yet, because the fast OTA has no input headroom there. Under mismatch the
+zero-skew reads are still several ps to tens of ps, so the mismatch terms of the review tables (rows
+C and E of `doc/design_review.rst`) are the next work. The fast bench also prints the tap figures:
+the taps sit +19.6 mV (rising) and +19.0 mV (falling) from their mean at t_s against 2.5 mV, their
+slopes agree within 0.52%, their levels still move by up to 83 uV a cycle, and the summing-node
+common mode moves by 24.5 mV over a read. Every open item is listed with its figures in
 `signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
 table with its runs is `doc/design_review.rst`.
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast | 10.7 | `signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` with the grid, 2026-12-20, four runs sharing the 8 cores |
-| detect_fast without the grid | 5.6 | as above before the grid, eight runs sharing the 8 cores |
-| zero_fast (one sample), without the grid | 5.6 | as above, zero_fast |
-| detect_slow, without the grid | 14.0 | as above, detect_slow |
-| disturb (one sample) | 1.8 | as above, disturb (no grid in this bench) |
+| detect_fast | 26.8 | the clean-clone CI run of 1cdd98b, eight runs sharing the 8 cores (wall time of a one-thread run, which used its core throughout) |
+| zero_fast (one sample) | 25.4 | as above |
+| detect_slow | 63.8 | as above |
+| detect_fast, before the J-bus changes | 20.9 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt` on commit ade5801, 2026-12-20, seven runs sharing the machine |
+| disturb (one sample) | 1.8 | f166e2c, four to eight runs sharing the 8 cores |
 | ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20 |
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
 
-The CPU minutes are user plus system time from `/usr/bin/time`. The grid doubled detect_fast, and it
-should double zero_fast and detect_slow alike; those two were not timed again with it. The whole .ci/run on a clean clone of commit f166e2c (HOME empty, shared/ beside it, 8 cores) ended SIGNOFF OPEN after 106 minutes and 740 CPU-minutes on 2026-12-20, with five development runs sharing the machine for its first half hour; the commits after it change only documents and pending reasons.
+The CPU minutes depend on the load: the same slice of detect_fast took 86.6 s with six other runs on
+the machine and 52.9 s at a load of 1.5 (`benches/dev/profile_fast.sp`, 2026-12-20). Counted in time points, the
+sampling-window grid adds about 15%, the IP's kit phase buffers take about a third of the solver's
+device-load time and the bench's five channel loads about half. The previous clean-clone CI (commit
+f166e2c) ended SIGNOFF OPEN after 106 minutes and 740 CPU-minutes; the run of 1cdd98b had
+not ended when this was written, 90 minutes after its start, with the slow corner's zero_fast
+samples running and the fast corner's and every disturb sample still to come, so its verdict is not
+known here. A whole-circuit fast run costs about a quarter more than before the J-bus changes, and
+CI is well over 200 CPU-minutes (pending row ci-time).
 
 ## Tools
 

@@ -243,8 +243,11 @@ Second revision
      - serious
      - KLU; one transient per bench; bench clock drivers of two multi-finger devices; only the
        nodes the figures need saved.
-     - README table of CPU minutes. About 5 CPU-minutes a fast whole-circuit run and 14 a slow
-       one at tt; only KLU cut time without moving reads (failure note on run time). Open.
+     - README table of CPU minutes. In the clean-clone CI of 1cdd98b (2026-12-20, eight runs on
+       the 8 cores) a fast whole-circuit run took about 26 CPU-minutes and a slow one 64 at tt; only
+       KLU cut time without moving reads (failure note on run time). A profile of a 170 ns slice puts
+       half of the device-load time in the bench's channel loads and a third in the IP's kit phase
+       buffers (`signoff sim benches/dev/cpu.toml profile_fast`). Open.
    * - DR29
      - The first plan's MIM mismatch was six times too small.
      - serious

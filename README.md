@@ -99,8 +99,8 @@ The second revision is judged on the schematic with estimated wire loads; nothin
 table gives the figures of a `.ci/run` on a clean clone of commit 1cdd98b (HOME empty, shared/ beside
 it, 8 cores, reltol 1e-4, chgtol 1e-15, KLU, with the 2 ps sampling-window grid) started on
 2026-12-20, as far as that run had gone when this table was written: it had finished detect_fast
-and detect_slow at the three corners and twelve of the thirty zero_fast samples (the ten at tt and
-two at ss_n40C_1v62). Cells marked (f166e2c) come from the whole `signoff run` of the previous clean-clone CI, on commit f166e2c of
+and detect_slow at the three corners and nineteen of the thirty zero_fast samples (the ten at tt
+and nine at ss_n40C_1v62). Cells marked (f166e2c) come from the whole `signoff run` of the previous clean-clone CI, on commit f166e2c of
 2026-12-20, before the J bus tracked CMT_F, the references grew to 20 pF and the ramp to 129 mV.
 Rows marked (dev) come from single runs at tt without mismatch (`signoff sim CONFIG BENCH --corner
 tt --samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`).
@@ -114,7 +114,7 @@ tt --samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`).
 | detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0932 | 0.0149 | 0.103 |
 | detect_slow reads at +2 and -2 ps | | +0.313, -0.429 mV | +0.001, -0.118 mV | +0.311, -0.511 mV |
 | detect_slow.idd_ua | at most 130 (stretch) | 91.2 | | |
-| zero_fast.residue_ps | at most 0.5 | 23.7 ps worst of ten (best 0.021) | 3.6 and 13.9 ps in the two samples finished; 44 ps worst of ten (f166e2c) | 23 ps worst of ten (f166e2c) |
+| zero_fast.residue_ps | at most 0.5 | 23.7 ps worst of ten (best 0.021) | 54.6 ps worst of the nine samples finished (best 0.48); 44 ps worst of ten (f166e2c) | 23 ps worst of ten (f166e2c) |
 | detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.023 | 1.01 | 0.160 |
 | disturb.dv_held_mv | at most 0.4 | 0.706 mV (dev, no mismatch, with the longer ramp before the J-bus changes); 0.607 mV worst of ten (f166e2c) | 50.5 mV (f166e2c) | 0.948 mV (f166e2c) |
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 (f166e2c) | 75.2 / 74.1 (f166e2c) | 72.8 / 72.6 (f166e2c) |
@@ -153,8 +153,8 @@ the machine and 52.9 s at a load of 1.5 (`benches/dev/profile_fast.sp`, 2026-12-
 sampling-window grid adds about 15%, the IP's kit phase buffers take about a third of the solver's
 device-load time and the bench's five channel loads about half. The previous clean-clone CI (commit
 f166e2c) ended SIGNOFF OPEN after 106 minutes and 740 CPU-minutes; the run of 1cdd98b had
-not ended when this was written, 90 minutes after its start, with the slow corner's zero_fast
-samples running and the fast corner's and every disturb sample still to come, so its verdict is not
+not ended when this was written, 110 minutes after its start, with the fast corner's zero_fast
+samples running and every disturb sample still to come, so its verdict is not
 known here. A whole-circuit fast run costs about a quarter more than before the J-bus changes, and
 CI is well over 200 CPU-minutes (pending row ci-time).
 

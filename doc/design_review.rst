@@ -405,7 +405,7 @@ Review of the second round of changes
 -------------------------------------
 
 The J-bus tracking, the 20 pF local references, the idle clock load, the summing-node refresh, the
-longer injection ramp and the tap-side dummy trial were reviewed by one more reader who had only the
+longer injection ramp and the tap-side dummy trial were examined by one more reader who had only the
 specification, the plan and a list of the changes with their figures at tt. The reader worked hand
 estimates and a small numpy model of the read under cap mismatch; no circuit was simulated in the
 review.

@@ -9,7 +9,7 @@ schematic without mismatch.
 | Date | Design | delta rise (mV) | delta fall (mV) | slope rise / fall (mV/ns) | gain | tap_step_uv |
 |---|---|---|---|---|---|---|
 | 2026-12-20 | RC-delayed driver, C_S 1.25 pF, C_INJ 8 pF, R_DLY 33 kΩ (clean-clone sign-off run) | +22.7 | +13.2 | +32.6 / −29.0 | 0.0959 | 50.2 |
-| 2026-12-20 | same design, run again in this worktree | +22.74 | +13.21 | +32.63 / −29.00 | 0.0959 | 50.2 |
+| 2026-12-20 | same design, run again on the same commit | +22.74 | +13.21 | +32.63 / −29.00 | 0.0959 | 50.2 |
 | 2026-12-20 | C_S 1.75 pF, C_INJ 12 pF, R_B 336 kΩ, R_DLY 18 kΩ | +22.87 | +14.56 | +32.48 / −29.50 | 0.0976 | 46.2 |
 | 2026-12-20 | as above with R_DLY 22 kΩ, both ramps about 0.13 ns later | +18.83 | +18.17 | +32.60 / −29.58 | 0.0961 | 46.2 |
 | 2026-12-20 | with the J bus tracking CMT_F, 20 pF local references and the summing-node refresh | +19.63 | +18.99 | +32.89 / −28.57 | 0.0978 | 83.7 |

@@ -15,3 +15,5 @@ The channel's NMOS input switch changes its bandwidth with the injected common m
 The fourth row was split in two development runs at tt without mismatch (2026-12-20). With the cells running and INJ_EN held low (`signoff sim benches/dev/inj.toml inj_disturb_cells --corner tt --samples 0`) the held samples change by at most 0.065 mV. With the injection running and the cells idle (`inj_disturb_inj`) they change by 0.57 mV. The injection causes the disturbance, and the cells' kick is small beside it.
 
 The fifth row ran `signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`. The row stays open.
+
+A sixth attempt lengthened the injection ramp to 129 mV at the taps for the INJ sweep (failure note on the ramp window). `signoff sim signoff/skewdet.toml disturb --corner tt --samples 0` (2026-12-20) gave 0.725 mV with R_DLY at 18 kOhm and 0.706 mV at 22 kOhm, against 0.545 mV before, so the disturbance grows with the step at VIN. Row E3 of the review table estimates 0.28 to 0.37 mV for a 52 mV ramp at about 20 mV/ns. The row stays open.

@@ -14,3 +14,12 @@ Each attempt ran `signoff sim CONFIG zero_fast --corner tt --samples 0` (no mism
 | 2026-12-20 | CHOP in step with POL | 1e-4, 1e-15 | -0.0007 | 0.794 | 0.007 |
 
 The limit is 0.5 ps with ten mismatch samples at each corner. The last row meets it at tt without mismatch; the mismatch samples and the other corners have not been run on the second revision, so the row stays open.
+
+Under mismatch (the clean-clone CI runs, `signoff run signoff/skewdet.toml`, ten fixed-seed samples a corner):
+
+| Date | Design | tt samples (ps) | ss_n40C_1v62 samples (ps) | ff_125C_1v98 samples (ps) |
+|---|---|---|---|---|
+| 2026-12-20 | CHOP in step with POL (commit f166e2c) | 0.77 to 16 | up to 44 | up to 23 |
+| 2026-12-20 | J bus tracking CMT_F, 20 pF local references, idle clock load, 129 mV ramp (commit 1cdd98b) | 0.021 to 23.7 | 0.48 to 54.6 (nine samples; the run was stopped) | not reached |
+
+The mismatch terms that the review tables list (rows C and E) have not been mended yet, so the row stays open.

@@ -15,3 +15,5 @@ Each attempt ran `signoff sim CONFIG detect_fast --corner tt` on the schematic w
 | 2026-12-20 | CHOP in step with POL | 1e-4, 1e-15 | 0.615 | -0.609 | 0.0756 | 1 |
 
 The first attempt lost the summing-node common mode, the second and third saw the channel switch's kick cancel the ramp at t_s, and the fourth leaves an offset of several mV that differs between the two read frames of a run. The rows of 2026-12-20 are the second revision; their causes are in the failure notes on the sampling-switch dummy, on shared references and on the chop phase. The last meets the row at tt. The row stays open until it is run at ss_n40C_1v62 and ff_125C_1v98.
+
+With the J bus tracking CMT_F, the 20 pF local references and the 129 mV ramp, the clean-clone CI run of commit 1cdd98b (2026-12-20) read +0.785 and -0.769 mV at tt (gain 0.0976), +0.917 and -0.784 mV at ff_125C_1v98 and -1.23 and +3.73 mV at ss_n40C_1v62, where the fast OTA copy has no input headroom. The row stays open for the slow corner.

@@ -6,6 +6,10 @@ disturb: a channel's held samples with the detector running against stopped
 * sequencer starts them. The tone repeats every 320 ns (7 periods), so each sample of the last two
 * cycles is compared with the sample taken 640 ns earlier, before the detector started. The
 * stopped samples begin at 84 ns to leave out the channels' first track after the operating point.
+* The held samples are read to 0.01 mV on 0.26 V: this bench keeps reltol 1e-4, where it agrees with
+* reltol 1e-5 within 0.01 mV; at the whole-circuit benches' 3e-4 it read 0.18 mV high (failure note
+* on the CI time-out).
+.option reltol=1e-4
 .param inj_on=1 cells_on=1 tone=0.2 cycle=160n xfr_len=80n t_first=37.5n t_en=500n t_cells=500n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

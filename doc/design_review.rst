@@ -7,8 +7,9 @@ transistor cut, with one more reviewer of the revised plan, added DR17 to DR38 (
 row gives the failing case, its severity, the fix (or the reason there is none) and the run that
 covers it. Figures name the run that made them; a row whose run has not been made says so. Figures
 in the first table come from the first cut (2026-12-19) unless a row says otherwise; every run of
-the second table is of 2026-12-20, at tt, on the schematic without mismatch, at the sign-off
-tolerances (reltol 1e-4, chgtol 1e-15, KLU).
+the second table is of 2026-12-20, at tt, on the schematic without mismatch, at reltol 1e-4,
+chgtol 1e-15 with KLU (the sign-off tolerances until the failure note on the CI time-out; sign-off
+now runs at reltol 3e-4).
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +265,10 @@ Second revision
        and 0.061 (`signoff sim benches/dev/review.toml inj_early_fast`, `inj_late_fast`,
        `inj_early_slow`, `inj_late_slow`, and detect_fast and detect_slow), outside +-20%. With the
        129 mV ramp (failure note on the ramp window) the fast gain moved by +2.5% early and -4.7%
-       late (same commands, 2026-12-20). The slow sweep has not been run again: open.
+       late (same commands, 2026-12-20, before the J-bus changes). On the current circuit the slow
+       gain moved by +2.6% early (0.0956) and -3.2% late (0.0902) against 0.0932 (same commands at
+       reltol 1e-4, 2026-12-20). The fast sweep on the current circuit and the sweep at
+       ss_n40C_1v62 and ff_125C_1v98 have not been run: open.
    * - DR31
      - The summing-node common mode leaks into the read through the bus difference.
      - serious
@@ -308,7 +312,8 @@ Second revision
      - seq_tb checks EN against ISO; int_step: X in reset -2.0 mV (its 2 mV bench offset) and no
        step outside 0.1 mV after release (`signoff sim signoff/skewdet.toml int_step --corner tt`).
    * - Tolerances
-     - CI runs at reltol 1e-4; a development run at reltol 1e-5 must agree within 0.1 ps on zero_fast.
+     - CI ran at reltol 1e-4 and now runs at 3e-4; a development run at reltol 1e-5 must agree
+       within 0.1 ps on zero_fast.
      - serious
      - A 2 ps time grid over every sampling window in the harness (failure note on the grid): the
        solver's own steps at the two edges moved a +2 ps read by up to 25%.
@@ -316,7 +321,16 @@ Second revision
        sign-off tolerances (`signoff sim benches/dev/tight.toml zero_fast --corner tt --samples 0`),
        within 0.1 ps. detect_fast gain 0.1015 at reltol 1e-5 against 0.0959 at the sign-off
        tolerances with the grid and 0.0756 without it. The INJ sweep and the reads against skew of
-       DR30 were run without the grid.
+       DR30 were run without the grid; the reads against skew were run again with it at reltol 1e-4
+       (`signoff sim benches/dev/review.toml read_skew_4` and `read_skew_1`, and detect_fast and
+       zero_fast, 2026-12-20): at -3.98, -1.99, -1.00, 0.00, +0.99, +1.99 and +3.98 ps they read
+       -1.564, -0.769, -0.381, +0.009, +0.393, +0.785 and +1.548 mV, a line of 0.0977 mV/ps/cycle
+       with residuals under 0.012 mV and single-point gains within 2.1% of it. On the current circuit
+       (failure note on the CI time-out):
+       reads' offset 0.029 ps at reltol 1e-5, 0.023 at 1e-4 and 0.072 at 3e-4 (detect_fast), and
+       the 0 ps read of zero_fast -0.025 mV at 3e-4 against 0.009 mV at 1e-4. Under mismatch both
+       reads of the first two tt samples moved by +0.35 and -0.08 mV from reltol 1e-4 to 3e-4, up
+       to about 1 ps of residue: open until the same samples are compared with reltol 1e-5.
 
 Review of the changes made while building
 -----------------------------------------

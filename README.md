@@ -116,7 +116,8 @@ tt --samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`).
 | detect_slow.idd_ua | at most 130 (stretch) | 91.2 | | |
 | zero_fast.residue_ps | at most 0.5 | 23.7 ps worst of ten (best 0.021) | 54.6 ps worst of the nine samples finished (best 0.48); 44 ps worst of ten (f166e2c) | 23 ps worst of ten (f166e2c) |
 | detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.023 | 1.01 | 0.160 |
-| disturb.dv_held_mv | at most 0.4 | 0.706 mV (dev, no mismatch, with the longer ramp before the J-bus changes); 0.607 mV worst of ten (f166e2c) | 50.5 mV (f166e2c) | 0.948 mV (f166e2c) |
+| reads against skew, -4 to +4 ps (dev, reltol 1e-4) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
+| disturb.dv_held_mv | at most 0.4 | 0.769 mV (dev, no mismatch, reltol 1e-4; 0.763 at 1e-5); 0.607 mV worst of ten (f166e2c) | 50.5 mV (f166e2c) | 0.948 mV (f166e2c) |
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 (f166e2c) | 75.2 / 74.1 (f166e2c) | 72.8 / 72.6 (f166e2c) |
 | ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 (f166e2c) | -41.2 / 70.1 (f166e2c) | 78.9 / 77.0 (f166e2c) |
 | int_step.settle_ns | at most 80 | 45.7 (f166e2c) | 290.2 (f166e2c) | 49.4 (f166e2c) |
@@ -138,25 +139,26 @@ table with its runs is `doc/design_review.rst`.
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast | 26.8 | the clean-clone CI run of 1cdd98b, eight runs sharing the 8 cores (wall time of a one-thread run, which used its core throughout) |
-| zero_fast (one sample) | 25.4 | as above |
-| detect_slow | 63.8 | as above |
-| detect_fast, before the J-bus changes | 20.9 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt` on commit ade5801, 2026-12-20, seven runs sharing the machine |
-| disturb (one sample) | 1.8 | f166e2c, four to eight runs sharing the 8 cores |
-| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20 |
+| detect_fast | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
+| zero_fast (one sample) | 14.3 | as above, zero_fast |
+| detect_fast at reltol 1e-4 | 22.9 | as above with reltol 1e-4, the options before the failure note on the CI time-out |
+| zero_fast at reltol 1e-4 | 22.9 | as above |
+| detect_slow at reltol 1e-4 | 63.8 | the clean-clone CI run of 1cdd98b, eight runs sharing the 8 cores (wall time of a one-thread run, which used its core throughout) |
+| disturb (one sample) | 5.5 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`, 2026-12-20, six runs sharing the 8 cores (the deck keeps reltol 1e-4) |
+| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4 |
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
 
-The CPU minutes depend on the load: the same slice of detect_fast took 86.6 s with six other runs on
-the machine and 52.9 s at a load of 1.5 (`benches/dev/profile_fast.sp`, 2026-12-20). Counted in time points, the
-sampling-window grid adds about 15%, the IP's kit phase buffers take about a third of the solver's
-device-load time and the bench's five channel loads about half. The previous clean-clone CI (commit
-f166e2c) ended SIGNOFF OPEN after 106 minutes and 740 CPU-minutes; the run of 1cdd98b had
-not ended when this was written, 110 minutes after its start, with the fast corner's zero_fast
-samples running and every disturb sample still to come, so its verdict is not
-known here. A whole-circuit fast run costs about a quarter more than before the J-bus changes, and
-CI is well over 200 CPU-minutes (pending row ci-time).
+The CPU minutes depend on the load: the first 480 ns of detect_fast (`signoff sim benches/dev/cpu.toml
+profile_fast --corner tt --samples 0`, reltol 1e-4, 2026-12-20) took 240 CPU-seconds alone on the
+machine and 314 with seven other runs. The solver's steps are set by truncation error in the 0.6 ns
+after each channel clock edge (about 110 time points a 5 ns slot), and of the 605 MOSFETs the IP has
+456 (124 of them in its 26 kit phase buffers) and the bench 149. The CI of commit 1cdd98b did not
+finish within its 120 minutes; sign-off now runs at reltol 3e-4, which keeps the reads' offset
+within 0.05 ps of a reltol 1e-5 run (failure note on the CI time-out). A whole-circuit fast run still
+costs about 15 CPU-minutes and CI makes about 41 of them besides 30 disturb samples of about 5.5,
+so the whole CI stays well over 200 CPU-minutes (pending row ci-time).
 
 ## Tools
 

@@ -197,7 +197,8 @@ Second revision
        injection add nothing measurable at tt; the residue sits below the numerical spread of the
        reads (tolerance row). Those runs predate the J-bus tracking; with it, the 20 pF references
        and the refresh of row E1, zero_fast at 0 ps read 0.072 ps (`signoff sim signoff/skewdet.toml
-       zero_fast --corner tt --samples 0`, 2026-12-20).
+       zero_fast --corner tt --samples 0`, 2026-12-20). On the current circuit at reltol 1e-4 it reads
+       0.024 ps with the tone and 0.004 ps without it (`dr19_zero_no_tone`, 2026-12-20).
    * - DR20, DR27
      - The cells kicked the ADC's held samples (R1); a plain NMOS channel switch turned the injection
        into a differential error.
@@ -267,8 +268,9 @@ Second revision
        129 mV ramp (failure note on the ramp window) the fast gain moved by +2.5% early and -4.7%
        late (same commands, 2026-12-20, before the J-bus changes). On the current circuit the slow
        gain moved by +2.6% early (0.0956) and -3.2% late (0.0902) against 0.0932 (same commands at
-       reltol 1e-4, 2026-12-20). The fast sweep on the current circuit and the sweep at
-       ss_n40C_1v62 and ff_125C_1v98 have not been run: open.
+       reltol 1e-4, 2026-12-20), and the fast gain by +1.8% early (0.0994) and -3.1% late
+       (0.0946) against 0.0976, with delta 28.8/10.0 mV early and 10.4/28.0 mV late (rise/fall).
+       Met at tt; the sweep at ss_n40C_1v62 and ff_125C_1v98 has not been run.
    * - DR31
      - The summing-node common mode leaks into the read through the bus difference.
      - serious
@@ -288,7 +290,10 @@ Second revision
      - detect_fast: the two taps agree at t_s within 0.2 mV and their slopes within 0.2%; their
        levels still change by up to 50 uV a cycle in the judged frames (tap_step_uv), against 10 uV,
        and by 84 uV with the J-bus changes (detect_fast at tt, 2026-12-20).
-       Two frames at +2 ps read 12.15 and 11.91 aC a side, 2% apart (`read_repeat`). Open.
+       Two frames at +2 ps read 12.15 and 11.91 aC a side, 2% apart (`read_repeat`), and 11.80 and
+       11.72 aC, 0.7% apart, on the current circuit (`read_repeat`, reltol 1e-4, 2026-12-20). The
+       tap step itself depends on the solver tolerance (224 uV at reltol 1e-5; failure note on the
+       CI time-out). Open.
    * - DR37
      - Unequal tap loads turn delta into skew.
      - serious
@@ -328,9 +333,12 @@ Second revision
        with residuals under 0.012 mV and single-point gains within 2.1% of it. On the current circuit
        (failure note on the CI time-out):
        reads' offset 0.029 ps at reltol 1e-5, 0.023 at 1e-4 and 0.072 at 3e-4 (detect_fast), and
-       the 0 ps read of zero_fast -0.025 mV at 3e-4 against 0.009 mV at 1e-4. Under mismatch both
-       reads of the first two tt samples moved by +0.35 and -0.08 mV from reltol 1e-4 to 3e-4, up
-       to about 1 ps of residue: open until the same samples are compared with reltol 1e-5.
+       zero_fast at 0 ps without mismatch 0.008 ps at reltol 1e-5 and chgtol 1e-16 (`signoff sim
+       benches/dev/tight.toml zero_fast --corner tt --samples 0`, 2026-12-20), 0.024 ps at 1e-4 and
+       0.063 ps at 3e-4, within 0.1 ps. Under mismatch the first two tt
+       samples' residues are within 0.06 ps of reltol 1e-5 at 1e-4 but up to 0.84 ps off at 3e-4
+       (same failure note), so zero_fast under mismatch is not judged to better than about 1 ps in
+       sign-off until it runs at 1e-4 again: open.
 
 Review of the changes made while building
 -----------------------------------------

@@ -96,44 +96,46 @@ no settling.
 ## Results
 
 The second revision is judged on the schematic with estimated wire loads; nothing is drawn yet. The
-table gives the figures of a `.ci/run` on a clean clone of commit 1cdd98b (HOME empty, shared/ beside
-it, 8 cores, reltol 1e-4, chgtol 1e-15, KLU, with the 2 ps sampling-window grid) started on
-2026-12-20, as far as that run had gone when this table was written: it had finished detect_fast
-and detect_slow at the three corners and nineteen of the thirty zero_fast samples (the ten at tt
-and nine at ss_n40C_1v62). Cells marked (f166e2c) come from the whole `signoff run` of the previous clean-clone CI, on commit f166e2c of
-2026-12-20, before the J bus tracked CMT_F, the references grew to 20 pF and the ramp to 129 mV.
-Rows marked (dev) come from single runs at tt without mismatch (`signoff sim CONFIG BENCH --corner
-tt --samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`).
+table gives the figures of a whole `.ci/run` on a clean clone of commit 908632d (HOME empty, shared/
+beside it, 8 cores, reltol 3e-4 and chgtol 1e-15 with KLU and the 2 ps sampling-window grid; disturb
+at reltol 1e-4), 2026-12-20, which ended SIGNOFF OPEN with exit 0 after 134.8 minutes and 925
+CPU-minutes, with up to seven development runs sharing the machine for its first 70 minutes. Rows
+marked (dev) come from single runs at tt without mismatch (`signoff sim CONFIG BENCH --corner tt
+--samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`), at reltol 1e-4.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0976 | -0.312 | 0.107 |
-| detect_fast.sign_ok | 1 | 1 (+0.785 mV at +2 ps, -0.769 mV at -2 ps) | 0 (-1.23, +3.73 mV) | 1 (+0.917, -0.784 mV) |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0973 | -0.179 | 0.107 |
+| detect_fast.sign_ok | 1 | 1 (+0.746 mV at +2 ps, -0.803 mV at -2 ps) | 0 (-0.760, +2.10 mV) | 1 (+0.850, -0.845 mV) |
 | detect_fast.idd_ua | at most 400 at tt | 185 | | |
-| detect_fast.sum_cm_drift_mv (plan: 30) | | 24.5 | 342 | 25.0 |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0932 | 0.0149 | 0.103 |
-| detect_slow reads at +2 and -2 ps | | +0.313, -0.429 mV | +0.001, -0.118 mV | +0.311, -0.511 mV |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 24.2 | 344 | 24.9 |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0930 | 0.0134 | 0.104 |
+| detect_slow reads at +2 and -2 ps | | +0.292, -0.448 mV | +1.240, +1.134 mV | +0.290, -0.535 mV |
 | detect_slow.idd_ua | at most 130 (stretch) | 91.2 | | |
-| zero_fast.residue_ps | at most 0.5 | 23.7 ps worst of ten (best 0.021) | 54.6 ps worst of the nine samples finished (best 0.48); 44 ps worst of ten (f166e2c) | 23 ps worst of ten (f166e2c) |
-| detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.023 | 1.01 | 0.160 |
-| reads against skew, -4 to +4 ps (dev, reltol 1e-4) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
-| disturb.dv_held_mv | at most 0.4 | 0.769 mV (dev, no mismatch, reltol 1e-4; 0.763 at 1e-5); 0.607 mV worst of ten (f166e2c) | 50.5 mV (f166e2c) | 0.948 mV (f166e2c) |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 (f166e2c) | 75.2 / 74.1 (f166e2c) | 72.8 / 72.6 (f166e2c) |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 (f166e2c) | -41.2 / 70.1 (f166e2c) | 78.9 / 77.0 (f166e2c) |
-| int_step.settle_ns | at most 80 | 45.7 (f166e2c) | 290.2 (f166e2c) | 49.4 (f166e2c) |
-| startup.settle_us | at most 2 | 0.96 (f166e2c) | no figure (f166e2c) | 0.78 (f166e2c) |
+| zero_fast.residue_ps | at most 0.5 | 0.66 to 19.9 ps over ten samples | 1.47 to 43.5 ps | 0.94 to 24.4 ps |
+| detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.072 (0.023 at reltol 1e-4, 0.029 at 1e-5) | 0.94 | 0.0091 |
+| reads against skew, -4 to +4 ps (dev) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
+| gain over the INJ sweep of +-0.3 ns (dev) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
+| zero_fast without mismatch (dev) | | 0.024 ps with the tone, 0.004 ps without | | |
+| disturb.dv_held_mv | at most 0.4 | 0.726 to 0.835 mV over ten samples; 0.769 (dev, no mismatch; 0.763 at reltol 1e-5) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 | 75.2 / 74.1 | 72.8 / 72.6 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 | -41.2 / 70.1 | 78.9 / 77.0 |
+| int_step.settle_ns | at most 80 | 45.7 | 290.2 | 49.4 |
+| startup.settle_us | at most 2 | 0.96 | no figure (ngspice stops) | 0.78 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
-The OTA, int_caps, bias and the sequencer did not change between the two commits, so their rows
-carry over; the disturbance does not, because the ramp changed. At tt and ff_125C_1v98 the detector reads the right sign with a gain near the 0.1 mV/ps/cycle
-that the slope and the cap ratio predict, and without mismatch the two reads' offset is 0.02 ps. The
-slow corner does not work yet, because the fast OTA has no input headroom there. Under mismatch the
+At tt and ff_125C_1v98 the detector reads the right sign with a gain near the 0.1 mV/ps/cycle
+that the slope and the cap ratio predict, and without mismatch the two reads' offset is 0.07 ps
+(0.02 ps at reltol 1e-4). At tt the read is a line in skew from -4 to +4 ps (single-point gains within 2.1% of the line), the
+gain moves by at most 3.2% when INJ moves 0.3 ns either way in either speed, and the zero-skew read
+without the tone is 0.004 ps (development runs at reltol 1e-4 named in the review table, rows DR19
+and DR30). The slow corner does not work yet, because the fast OTA has no input headroom there. Under mismatch the
 zero-skew reads are still several ps to tens of ps, so the mismatch terms of the review tables (rows
 C and E of `doc/design_review.rst`) are the next work. The fast bench also prints the tap figures:
 the taps sit +19.6 mV (rising) and +19.0 mV (falling) from their mean at t_s against 2.5 mV, their
 slopes agree within 0.52%, their levels still move by up to 83 uV a cycle, and the summing-node
-common mode moves by 24.5 mV over a read. Every open item is listed with its figures in
+common mode moves by 24.2 mV over a read. Every open item is listed with its figures in
 `signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
 table with its runs is `doc/design_review.rst`.
 
@@ -141,8 +143,10 @@ table with its runs is `doc/design_review.rst`.
 |---|---|---|
 | detect_fast | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
 | zero_fast (one sample) | 14.3 | as above, zero_fast |
+| whole `.ci/run` | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d described under Results, 8 cores shared with up to seven development runs for its first 70 minutes |
 | detect_fast at reltol 1e-4 | 22.9 | as above with reltol 1e-4, the options before the failure note on the CI time-out |
 | zero_fast at reltol 1e-4 | 22.9 | as above |
+| detect_slow | 54 | the clean-clone CI run of 908632d, eleven runs sharing the 8 cores (wall time of a one-thread run) |
 | detect_slow at reltol 1e-4 | 63.8 | the clean-clone CI run of 1cdd98b, eight runs sharing the 8 cores (wall time of a one-thread run, which used its core throughout) |
 | disturb (one sample) | 5.5 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`, 2026-12-20, six runs sharing the 8 cores (the deck keeps reltol 1e-4) |
 | ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4 |
@@ -156,7 +160,8 @@ machine and 314 with seven other runs. The solver's steps are set by truncation 
 after each channel clock edge (about 110 time points a 5 ns slot), and of the 605 MOSFETs the IP has
 456 (124 of them in its 26 kit phase buffers) and the bench 149. The CI of commit 1cdd98b did not
 finish within its 120 minutes; sign-off now runs at reltol 3e-4, which keeps the reads' offset
-within 0.05 ps of a reltol 1e-5 run (failure note on the CI time-out). A whole-circuit fast run still
+without mismatch within 0.06 ps of a reltol 1e-5 run but moves a zero_fast residue under mismatch
+by up to 0.84 ps, so that row cannot be judged met at this setting (failure note on the CI time-out). A whole-circuit fast run still
 costs about 15 CPU-minutes and CI makes about 41 of them besides 30 disturb samples of about 5.5,
 so the whole CI stays well over 200 CPU-minutes (pending row ci-time).
 

@@ -21,6 +21,7 @@ The same slice with one change at a time (eight runs sharing the machine, Newton
 
 | change | iterations |
 |---|---|
+| reltol 3e-4 | 45,387 |
 | reltol 1e-3 | 31,391 |
 | chgtol 1e-14 | 45,770 |
 | chgtol 3e-15 | 55,233 |
@@ -42,6 +43,7 @@ to eight runs sharing the machine):
 
 | reltol, chgtol, xtrtol | gain | read at +2 ps (mV) | read at -2 ps (mV) | residue_tone_ps | zero_fast read at 0 ps (mV) | residue_ps | CPU s (detect_fast, zero_fast) |
 |---|---|---|---|---|---|---|---|
+| 1e-5, 1e-16, 7 | | | | | -0.004 | 0.008 | 4065 (zero_fast, `benches/dev/tight.toml`) |
 | 1e-5, 1e-15, 7 | 0.0983 | 0.771 | -0.795 | 0.029 | | | 2628 |
 | 1e-4, 1e-15, 7 | 0.0976 | 0.785 | -0.769 | 0.023 | 0.009 | 0.024 | 1374, 1372 |
 | 3e-4, 1e-15, 7 | 0.0973 | 0.746 | -0.803 | 0.072 | -0.025 | 0.063 | 996, 859 |
@@ -50,29 +52,39 @@ to eight runs sharing the machine):
 | 1e-3, 1e-15, 7 | 0.0979 | 0.881 | -0.678 | 0.261 | 0.105 | 0.270 | 720, 712 |
 
 The gain hardly moves, but the reads' common offset does, by 0.26 ps at reltol 1e-3. At reltol 3e-4
-with chgtol 1e-15 the offset stays within 0.05 ps of the reltol 1e-5 run, a tenth of the zero-skew
-limit, and the reads within 0.03 mV. The tap step per cycle is the figure most sensitive to the
+with chgtol 1e-15 the offset stays within 0.06 ps of the reltol 1e-5 runs, about a tenth of the
+zero-skew limit, and the reads within 0.03 mV. The tap step per cycle is the figure most sensitive to the
 tolerances: 224 uV at reltol 1e-5 against 83 uV at 1e-4 and 3e-4.
 
-Under mismatch the offset moves more. The first two tt samples of zero_fast at reltol 3e-4
-(`signoff sim` on the same copy with reltol 3e-4, `zero_fast --corner tt --samples 2`) read 4.276 and
-5.016 mV (sample 1) and -6.616 and -5.839 mV (sample 2) at 0 and +2 ps, against 3.929 and 4.667 mV
-and -6.536 and -5.753 mV in the CI run of 1cdd98b at reltol 1e-4: both reads of a sample move
-together, by +0.35 and -0.08 mV, and the residues come to 16.8 and 9.4 ps against 15.9 and 9.0 ps.
-So a zero_fast figure under mismatch carries a numerical error of up to about 1 ps at reltol 3e-4,
-which does not change a verdict while the residues are 9 to 55 ps but must be measured again, against
-a reltol 1e-5 run of the same samples, before the row nears its limit of 0.5 ps.
+Under mismatch the offset moves more. The first two tt samples of zero_fast (`signoff sim` on the
+same copies, `zero_fast --corner tt --samples 2`, 2026-12-20; reltol 1e-4 from the CI run of 1cdd98b)
+read as follows at 0 and +2 ps:
+
+| reltol | sample 1 reads (mV) | residue_ps | sample 2 reads (mV) | residue_ps |
+|---|---|---|---|---|
+| 1e-5 | 3.966, 4.707 | 15.94 | -6.528, -5.744 | 9.00 |
+| 1e-4 | 3.929, 4.667 | 15.88 | -6.536, -5.753 | 9.03 |
+| 3e-4 | 4.276, 5.016 | 16.78 | -6.616, -5.839 | 9.37 |
+
+Both reads of a sample move together, so the error lands whole in the residue: within 0.06 ps of
+reltol 1e-5 at 1e-4, but up to 0.84 ps at 3e-4. That does not change a verdict while the residues are
+9 to 55 ps, but a zero_fast figure under mismatch at reltol 3e-4 is not good to better than about
+1 ps, so the row cannot be judged met at this setting: zero_fast goes back to reltol 1e-4 or tighter
+before its residues near the limit of 0.5 ps.
 
 The disturbance is more sensitive still, because it reads a channel's held sample to 0.01 mV on
 0.26 V. disturb at tt without mismatch (same kind of copies, 2026-12-20) read 0.763 mV at reltol
 1e-5, 0.769 mV at 1e-4 and 0.944 mV at 3e-4; with a 2 ps grid over channel 0's sampling windows it
-read 0.829 mV at 3e-4, still 0.07 mV off.
+read 0.829 mV at 3e-4, still 0.07 mV off, and 0.734 mV at 1e-4.
 
 ## Fix
 
-Sign-off runs at reltol 3e-4, vntol 1e-7, abstol 1e-12, chgtol 1e-15 with KLU, and `benches/dev/cpu.toml`
-with it. The disturb deck sets reltol 1e-4 for itself. The development configurations keep reltol
-1e-4, under which their recorded runs were made.
-This does not bring CI under 200 CPU-minutes: a fast run still costs about 15 CPU-minutes, against the
-aims of 4 for detect_fast and 2.5 for a zero_fast sample, and the cost is set by the truncation error
-after each channel clock edge. The pending row ci-time keeps the figure.
+Sign-off runs at reltol 3e-4, vntol 1e-7, abstol 1e-12, chgtol 1e-15 with KLU, and
+`benches/dev/cpu.toml` with it. The disturb deck sets reltol 1e-4 for itself. The development
+configurations keep reltol 1e-4, under which their recorded runs were made.
+
+The trade is made for CI's time limit: at reltol 1e-4 the CI of 1cdd98b did not finish, and
+zero_fast's thirty samples are about three quarters of CI. It does not bring CI under 200
+CPU-minutes: a fast run still costs about 15 CPU-minutes, against the aims of 4 for detect_fast and
+2.5 for a zero_fast sample, and the cost is set by the truncation error after each channel clock
+edge. The pending row ci-time keeps the figure.

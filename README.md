@@ -143,7 +143,6 @@ table with its runs is `doc/design_review.rst`.
 |---|---|---|
 | detect_fast | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
 | zero_fast (one sample) | 14.3 | as above, zero_fast |
-| whole `.ci/run` | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d described under Results, 8 cores shared with up to seven development runs for its first 70 minutes |
 | detect_fast at reltol 1e-4 | 22.9 | as above with reltol 1e-4, the options before the failure note on the CI time-out |
 | zero_fast at reltol 1e-4 | 22.9 | as above |
 | detect_slow | 54 | the clean-clone CI run of 908632d, eleven runs sharing the 8 cores (wall time of a one-thread run) |
@@ -153,6 +152,7 @@ table with its runs is `doc/design_review.rst`.
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
+| whole `.ci/run` | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d described under Results, 8 cores shared with up to seven development runs for its first 70 minutes |
 
 The CPU minutes depend on the load: the first 480 ns of detect_fast (`signoff sim benches/dev/cpu.toml
 profile_fast --corner tt --samples 0`, reltol 1e-4, 2026-12-20) took 240 CPU-seconds alone on the

@@ -5,9 +5,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= detect_fast
 
-.PHONY: all deps netlist rtl sim signoff test clean
+.PHONY: all deps netlist rtl layout sim signoff test clean
 
-all: deps netlist rtl
+all: deps netlist rtl layout
 
 deps: build/.deps
 
@@ -28,6 +28,14 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 	@! grep -q 'IS MISSING' $@
+
+layout: build/layout/int_caps.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	@test -s $@
 
 rtl: build/rtl/sequencer.vvp
 

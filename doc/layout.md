@@ -1,0 +1,73 @@
+# Layout
+
+Each drawn block is built from source by a short Magic Tcl script in `layout/`, with the kit's own
+PCells for every device and hand-drawn wires. `make layout` writes `build/layout/BLOCK.gds`, and
+`signoff/BLOCK.toml` checks it (DRC in KLayout and Magic, LVS in Netgen) and simulates one row of
+the specification on the extracted netlist.
+
+## int_caps
+
+`layout/int_caps.tcl` draws the block as one row of devices between two wiring channels, with the
+two feedback caps above. Every transistor is a single-finger PCell with its diffusion bottom on the
+same line. Sources and drains rise on metal1 into the upper channel and gates drop into the lower
+one, where each net is one horizontal metal2 track. A tap lands on its track through a via1, so the
+wiring is a set of vertical stubs and straight tracks that can be read off the script.
+
+From left to right the row holds the control part and then the switch core:
+
+- the seven PMOS of the inverters and phase drivers in one n-well with its own tap, then their seven
+  NMOS after a substrate tap;
+- seven metal3 jumpers that carry CHOPI, POLI, PP, PPB, PC, PCB and RSTB from the drivers' outputs
+  in the upper channel to the gate tracks in the lower channel;
+- the P half of the core (MCO1, MCO4, MR1, MD1, MCI1, MCI3, MS1, MS4), a substrate tap on the axis,
+  and the N half in mirror order (MS3, MS2, MCI4, MCI2, MD2, MR2, MCO3, MCO2), closed by a tap.
+
+The core is mirrored about the axis with P and N swapped, so every switch has a twin on the same
+gate phase at the same distance from the axis (MS1 and MS2 on PP, MCI3 and MCI4 on PC, MCO1 and
+MCO2 on PCB, and so on). Their charge injection therefore reaches SUM_P and SUM_N through the same
+geometry. SUM_P and SUM_N share one track, split at the axis, and so do OUTP and OUTN. The nets that
+both halves use (REP and REF, AIP and AIN, AOP and AON) run the whole width on adjacent tracks, so
+a stub and its twin differ in length by one track pitch (0.6 um).
+
+Cf_P and Cf_N are two equal MIM PCells (3.73 x 3.73 um) above the core, Cf_N a mirror image of
+Cf_P, 7.2 um apart centre to centre. Each top plate (SUM) drops through a via stack placed 1.2 um
+clear of the bottom plate, and each bottom plate (OUT) drops on metal3 to its track, both at
+mirrored positions. No dummy caps are drawn, because the pair is mirrored and each sees the other
+on its inner side and open space on its outer side.
+
+VCM_B and VOCM are ports of the schematic that nothing in the block uses. They are labelled on
+their own metal2 pads below the lower channel.
+
+| Item | Value |
+|---|---|
+| Size | 56.2 x 20.8 um |
+| Area (signoff figure) | 1170.3 um² |
+| Devices | 30 MOSFETs, 2 MIM caps, one layout device for each schematic device |
+| Wiring capacitance (Magic, "c") | 127.5 fF |
+
+The extracted wiring is balanced between the two sides. Each net's total capacitance is 12.15 fF on
+SUM_P against 12.19 fF on SUM_N, 9.36 against 9.31 fF on OUTP and OUTN, 5.46 against 5.43 fF on
+AIP and AIN, and 4.69 against 4.62 fF on REP and REF. Magic also extracts 2.70 fF between the
+plates of each Cf beside the MIM device itself, from its metal4-over-metal3 overlap and fringe
+rules. We have not checked how much of it the MIM model already holds. It adds about 9% to the
+feedback capacitance, and the extracted integrator's step is 91.3 mV at tt against 99.6 mV on the
+schematic in the same bench, so the detection gain should be expected to drop by about as much
+once int_caps is simulated as drawn.
+
+### Results
+
+`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (2.0 CPU-minutes, 77 s wall) gave no DRC
+violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and the integrator step
+row below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from their schematics
+through `[spice] include`.
+
+| Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|---|
+| int_step.settle_ns, extracted int_caps | at most 80 | 46.07 | 290.4 | 49.30 |
+| int_step.settle_ns, schematic (`--schematic`) | | 45.72 | | 49.35 |
+| int_step.step_mv, extracted | | -91.3 | 0.03 | -91.0 |
+
+The slow corner misses the row because the fast OTA is starved there (its input pair has no
+headroom at ss_n40C_1v62), and the step never reaches the output. The same bench on the schematic
+gave 290.2 ns at that corner in the whole-circuit CI run, so the layout does not change the
+outcome.

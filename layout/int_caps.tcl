@@ -25,8 +25,9 @@ set pitch 0.6
 set upper_base 5.0
 set lower_base -1.2
 array set upper_track {
-  VSSA 0  VDDA 1  OUTP 1  OUTN 1  CHOPI 2  AOP 2  POLI 3  AON 3  RSTB 4  SUM_P 4  SUM_N 4
-  PC 5  AIP 5  PCB 6  AIN 6  PP 7  REP 7  PPB 8  REF 8
+  VSSA 0  VDDA 1  AOP 1  CHOPI 2  AON 2  POLI 3  OUTP 3  OUTN 3  RSTB 4  AIP 4
+  PC 5  AIN 5  PCB 6  SUM_P 6  SUM_N 6  PP 7  REP 7  PPB 8  REF 8
+  AOP/n 2  AON/n 1  AIP/n 5  AIN/n 4  REP/n 8  REF/n 7
 }
 array set lower_track {
   RST 0  CHOP 1  PP 1  POL 2  PPB 2  CHOPI 3  PC 3  POLI 4  PCB 4  RSTB 5
@@ -41,6 +42,12 @@ array set lower_taps {}
 proc via1 {x y} {
   shape metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   shape via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via3 {x y} {
+  shape metal3 [expr {$x - 0.32}] [expr {$y - 0.2}] [expr {$x + 0.32}] [expr {$y + 0.2}]
+  shape metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  shape via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc via2 {x y} {
@@ -159,16 +166,43 @@ device MCI3 nfet 1 0.15 {AIP PC SUM_P}
 device MS1 nfet 1 0.15 {REP PP SUM_P}
 device MS4 nfet 1 0.15 {REF PPB SUM_P}
 set axis [tap psub VSSA]
-device MS3 nfet 1 0.15 {SUM_N PPB REP}
-device MS2 nfet 1 0.15 {SUM_N PP REF}
-device MCI4 nfet 1 0.15 {SUM_N PC AIN}
-device MCI2 nfet 1 0.15 {SUM_N PCB AIP}
+device MS3 nfet 1 0.15 {SUM_N PPB REP/n}
+device MS2 nfet 1 0.15 {SUM_N PP REF/n}
+device MCI4 nfet 1 0.15 {SUM_N PC AIN/n}
+device MCI2 nfet 1 0.15 {SUM_N PCB AIP/n}
 device MD2 nfet 0.5 0.15 {SUM_N RSTB SUM_N}
 device MR2 nfet 1 0.15 {SUM_N RST OUTN}
-device MCO3 nfet 4 0.15 {OUTN PC AOP}
-device MCO2 nfet 4 0.15 {OUTN PCB AON}
+device MCO3 nfet 4 0.15 {OUTN PC AOP/n}
+device MCO2 nfet 4 0.15 {OUTN PCB AON/n}
 tap psub VSSA
-set right_edge $cursor
+
+# Pairs swap tracks over the axis tap, so each N-side stub is exactly as long as its P-side
+# twin's. The lower net steps up on metal3 and the upper one steps down and over on metal4.
+proc crossover {low high} {
+  set y_low [upper_y $low]
+  set y_high [upper_y $high]
+  set x0 [expr {$::axis - 0.9}]
+  set x1 $::axis
+  set x2 [expr {$::axis + 0.9}]
+
+  shape metal3 [expr {$x1 - 0.17}] $y_low [expr {$x1 + 0.17}] $y_high
+  via2 $x1 $y_low
+  via2 $x1 $y_high
+  lappend ::upper_taps($low) $x1
+  lappend ::upper_taps($low/n) $x1
+
+  shape metal3 [expr {$x0 - 0.2}] $y_low [expr {$x0 + 0.2}] $y_high
+  via2 $x0 $y_high
+  via3 $x0 $y_low
+  shape metal4 $x0 [expr {$y_low - 0.2}] $x2 [expr {$y_low + 0.2}]
+  via3 $x2 $y_low
+  via2 $x2 $y_low
+  lappend ::upper_taps($high) $x0
+  lappend ::upper_taps($high/n) $x2
+}
+crossover AOP AON
+crossover AIP AIN
+crossover REP REF
 
 # feedback caps: top plate (metal4) to SUM, bottom plate (metal3) to OUT
 proc feedback_cap {name cx cy side sum out} {

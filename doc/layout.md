@@ -26,8 +26,10 @@ The core is mirrored about the axis with P and N swapped, so every switch has a 
 gate phase at the same distance from the axis (MS1 and MS2 on PP, MCI3 and MCI4 on PC, MCO1 and
 MCO2 on PCB, and so on). Their charge injection therefore reaches SUM_P and SUM_N through the same
 geometry. SUM_P and SUM_N share one track, split at the axis, and so do OUTP and OUTN. The nets that
-both halves use (REP and REF, AIP and AIN, AOP and AON) run the whole width on adjacent tracks, so
-a stub and its twin differ in length by one track pitch (0.6 um).
+both halves use (REP and REF, AIP and AIN, AOP and AON) run on adjacent tracks and swap tracks over
+the axis tap, so a stub on the N side lands on the same track as its P-side twin and has the same
+length. In each swap the lower net steps up on metal3 and the upper one steps down and crosses it on
+metal4, which is the one place where the two halves differ.
 
 Cf_P and Cf_N are two equal MIM PCells (3.73 x 3.73 um) above the core, Cf_N a mirror image of
 Cf_P, 7.2 um apart centre to centre. Each top plate (SUM) drops through a via stack placed 1.2 um
@@ -43,31 +45,35 @@ their own metal2 pads below the lower channel.
 | Size | 56.2 x 20.8 um |
 | Area (signoff figure) | 1170.3 um² |
 | Devices | 30 MOSFETs, 2 MIM caps, one layout device for each schematic device |
-| Wiring capacitance (Magic, "c") | 127.5 fF |
+| Wiring capacitance (Magic, "c") | 130.1 fF |
 
-The extracted wiring is balanced between the two sides. Each net's total capacitance is 12.15 fF on
-SUM_P against 12.19 fF on SUM_N, 9.36 against 9.31 fF on OUTP and OUTN, 5.46 against 5.43 fF on
-AIP and AIN, and 4.69 against 4.62 fF on REP and REF. Magic also extracts 2.70 fF between the
+The summing nodes match closely in the extracted wiring: 12.79 fF in all on SUM_P against 12.78 fF
+on SUM_N, and each summing node's coupling to a net matches its twin's within 1% (for example 1.621
+fF from SUM_P to REP against 1.635 fF from SUM_N to REF). The track swaps load the nets that cross
+on metal4 a little more, so AIN has 6.09 fF against 5.74 fF on AIP, REF 5.43 fF against 5.09 fF on
+REP and AON 8.19 fF against 8.03 fF on AOP. OUTP and OUTN have 9.42 and 9.36 fF. Magic also extracts 2.85 fF between the
 plates of each Cf beside the MIM device itself, from its metal4-over-metal3 overlap and fringe
 rules. We have not checked how much of it the MIM model already holds. It adds about 9% to the
-feedback capacitance, and the extracted integrator's step is 91.3 mV at tt against 99.6 mV on the
+feedback capacitance, and the extracted integrator's step is 91.6 mV at tt against 99.6 mV on the
 schematic in the same bench, so the detection gain should be expected to drop by about as much
 once int_caps is simulated as drawn.
 
 ### Results
 
-`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (2.0 CPU-minutes, 77 s wall) gave no DRC
-violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and the integrator step
-row below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from their schematics
-through `[spice] include`.
+`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (3.4 CPU-minutes, 132 s wall on a shared
+machine) gave no DRC violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and
+the extracted figures below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from
+their schematics through `[spice] include`. The schematic figures are from `signoff sim
+signoff/int_caps.toml int_step --schematic` at each corner on the same day.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| int_step.settle_ns, extracted int_caps | at most 80 | 46.07 | 290.4 | 49.30 |
-| int_step.settle_ns, schematic (`--schematic`) | | 45.72 | | 49.35 |
-| int_step.step_mv, extracted | | -91.3 | 0.03 | -91.0 |
+| int_step.settle_ns, extracted int_caps (ns) | at most 80 | 46.38 | 290.6 | 49.90 |
+| int_step.settle_ns, schematic (ns) | | 45.72 | not run | 49.35 |
+| int_step.step_mv, extracted (mV) | | -91.6 | 0.04 | -91.3 |
+| int_step.step_mv, schematic (mV) | | -99.6 | not run | -100.7 |
 
 The slow corner misses the row because the fast OTA is starved there (its input pair has no
-headroom at ss_n40C_1v62), and the step never reaches the output. The same bench on the schematic
-gave 290.2 ns at that corner in the whole-circuit CI run, so the layout does not change the
+headroom at ss_n40C_1v62), and the step never reaches the output. The schematic gave 290.2 ns at
+that corner in the whole-circuit CI run of commit 908632d, so the layout does not change the
 outcome.

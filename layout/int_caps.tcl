@@ -1,10 +1,4 @@
-# int_caps: one row of devices between two wiring channels, feedback caps above
-#
-# Every device is a kit PCell with its diffusion bottom on y = 0. Drains and sources rise on
-# metal1 to the upper channel, gates drop to the lower one, and each net is a metal2 track
-# there. Metal3 jumpers carry the gate phases from their drivers' outputs (upper channel) to
-# the switch gates (lower channel). The switch core is mirrored about x = axis with P and N
-# swapped, so every P-side device has an N-side twin on the same gate phase.
+# int_caps: one device row between two wiring channels, feedback caps above
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -20,7 +14,7 @@ proc shape {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# channel tracks
+# channel tracks; NET/n is the N half's piece of a pair net, which lies on its partner's track
 set pitch 0.6
 set upper_base 5.0
 set lower_base -1.2
@@ -35,7 +29,7 @@ array set lower_track {
 proc upper_y {net} { return [expr {$::upper_base + $::pitch * $::upper_track($net)}] }
 proc lower_y {net} { return [expr {$::lower_base - $::pitch * $::lower_track($net)}] }
 
-# taps on every track: {x kind} with kind m1 (via1 from a stub) or m3 (via2 from above)
+# via positions on each track, by net
 array set upper_taps {}
 array set lower_taps {}
 
@@ -174,7 +168,10 @@ device MD2 nfet 0.5 0.15 {SUM_N RSTB SUM_N}
 device MR2 nfet 1 0.15 {SUM_N RST OUTN}
 device MCO3 nfet 4 0.15 {OUTN PC AOP/n}
 device MCO2 nfet 4 0.15 {OUTN PCB AON/n}
-tap psub VSSA
+set core_right [tap psub VSSA]
+
+# gate tracks run on to the core's far tap, so both halves lie over the same tracks
+foreach net {RST PP PPB PC PCB RSTB} { lappend lower_taps($net) $core_right }
 
 # Pairs swap tracks over the axis tap, so each N-side stub is exactly as long as its P-side
 # twin's. The lower net steps up on metal3 and the upper one steps down and over on metal4.

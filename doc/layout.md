@@ -45,13 +45,17 @@ their own metal2 pads below the lower channel.
 | Size | 56.2 x 20.8 um |
 | Area (signoff figure) | 1170.3 um² |
 | Devices | 30 MOSFETs, 2 MIM caps, one layout device for each schematic device |
-| Wiring capacitance (Magic, "c") | 130.1 fF |
+| Wiring capacitance (Magic, "c") | 134.0 fF |
 
 The summing nodes match closely in the extracted wiring: 12.79 fF in all on SUM_P against 12.78 fF
-on SUM_N, and each summing node's coupling to a net matches its twin's within 1% (for example 1.621
-fF from SUM_P to REP against 1.635 fF from SUM_N to REF). The track swaps load the nets that cross
-on metal4 a little more, so AIN has 6.09 fF against 5.74 fF on AIP, REF 5.43 fF against 5.09 fF on
-REP and AON 8.19 fF against 8.03 fF on AOP. OUTP and OUTN have 9.42 and 9.36 fF. Magic also extracts 2.85 fF between the
+on SUM_N. SUM_P's coupling to any net differs from SUM_N's coupling to the mirror net by at most
+0.016 fF (1.621 fF from SUM_P to REP against 1.635 fF from SUM_N to REF, for example), and the
+couplings to the gate phases PC, PCB, PP and PPB are 25 to 30 aF on either side, within 4 aF of
+each other. The gate tracks run on past the N half to the far tap so that both halves lie over the
+same tracks, and what is left of the difference comes from the control part on the P side. The
+track swaps load the nets that cross on metal4 a little more, so AIN has 6.09 fF against 5.74 fF
+on AIP, REF 5.43 fF against 5.09 fF on REP and AON 8.19 fF against 8.04 fF on AOP. OUTP and OUTN
+have 9.42 and 9.37 fF. Magic also extracts 2.85 fF between the
 plates of each Cf beside the MIM device itself, from its metal4-over-metal3 overlap and fringe
 rules. We have not checked how much of it the MIM model already holds. It adds about 9% to the
 feedback capacitance, and the extracted integrator's step is 91.6 mV at tt against 99.6 mV on the

@@ -10,8 +10,8 @@ the specification on the extracted netlist.
 `layout/int_caps.tcl` draws the block as one row of devices between two wiring channels, with the
 two feedback caps above. Every transistor is a single-finger PCell with its diffusion bottom on the
 same line. Sources and drains rise on metal1 into the upper channel and gates drop into the lower
-one, where each net is one horizontal metal2 track. A tap lands on its track through a via1, so the
-wiring is a set of vertical stubs and straight tracks that can be read off the script.
+one, where each net is one horizontal metal2 track. Each stub lands on its track through a via1, so
+the wiring is a set of vertical stubs and straight tracks that can be read off the script.
 
 From left to right the row holds the control part and then the switch core:
 
@@ -29,10 +29,10 @@ geometry. SUM_P and SUM_N share one track, split at the axis, and so do OUTP and
 both halves use (REP and REF, AIP and AIN, AOP and AON) run on adjacent tracks and swap tracks over
 the axis tap, so a stub on the N side lands on the same track as its P-side twin and has the same
 length. In each swap the lower net steps up on metal3 and the upper one steps down and crosses it on
-metal4, which is the one place where the two halves differ.
+metal4, and there the wiring of the two halves is not mirrored.
 
 Cf_P and Cf_N are two equal MIM PCells (3.73 x 3.73 um) above the core, Cf_N a mirror image of
-Cf_P, 7.2 um apart centre to centre. Each top plate (SUM) drops through a via stack placed 1.2 um
+Cf_P, 7.2 um apart centre to centre. Each top plate (SUM) drops through a via stack placed 1.25 um
 clear of the bottom plate, and each bottom plate (OUT) drops on metal3 to its track, both at
 mirrored positions. No dummy caps are drawn, because the pair is mirrored and each sees the other
 on its inner side and open space on its outer side.
@@ -55,16 +55,17 @@ each other. The gate tracks run on past the N half to the far tap so that both h
 same tracks, and what is left of the difference comes from the control part on the P side. The
 track swaps load the nets that cross on metal4 a little more, so AIN has 6.09 fF against 5.74 fF
 on AIP, REF 5.43 fF against 5.09 fF on REP and AON 8.19 fF against 8.04 fF on AOP. OUTP and OUTN
-have 9.42 and 9.37 fF. Magic also extracts 2.85 fF between the
-plates of each Cf beside the MIM device itself, from its metal4-over-metal3 overlap and fringe
-rules. We have not checked how much of it the MIM model already holds. It adds about 9% to the
-feedback capacitance, and the extracted integrator's step is 91.6 mV at tt against 99.6 mV on the
-schematic in the same bench, so the detection gain should be expected to drop by about as much
-once int_caps is simulated as drawn.
+have 9.42 and 9.37 fF.
+
+Magic also extracts 2.85 fF between the plates of each Cf beside the MIM device itself, from its
+metal4-over-metal3 overlap and fringe rules. We have not checked how much of it the MIM model
+already holds. It adds about 9% to the feedback capacitance, and the extracted integrator's step
+is 91.6 mV at tt against 99.6 mV on the schematic in the same bench. We expect the detection gain
+to drop by about as much once int_caps is simulated as drawn.
 
 ### Results
 
-`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (3.4 CPU-minutes, 132 s wall on a shared
+`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (2.7 CPU-minutes, 103 s wall on a shared
 machine) gave no DRC violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and
 the extracted figures below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from
 their schematics through `[spice] include`. The schematic figures are from `signoff sim
@@ -72,12 +73,11 @@ signoff/int_caps.toml int_step --schematic` at each corner on the same day.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| int_step.settle_ns, extracted int_caps (ns) | at most 80 | 46.38 | 290.6 | 49.90 |
-| int_step.settle_ns, schematic (ns) | | 45.72 | not run | 49.35 |
+| int_step.settle_ns, extracted int_caps (ns) | at most 80 | 46.39 | 290.6 | 49.89 |
+| int_step.settle_ns, schematic (ns) | | 45.72 | 290.2 | 49.35 |
 | int_step.step_mv, extracted (mV) | | -91.6 | 0.04 | -91.3 |
-| int_step.step_mv, schematic (mV) | | -99.6 | not run | -100.7 |
+| int_step.step_mv, schematic (mV) | | -99.6 | 0.03 | -100.7 |
 
 The slow corner misses the row because the fast OTA is starved there (its input pair has no
-headroom at ss_n40C_1v62), and the step never reaches the output. The schematic gave 290.2 ns at
-that corner in the whole-circuit CI run of commit 908632d, so the layout does not change the
-outcome.
+headroom at ss_n40C_1v62), and the step never reaches the output. The schematic misses it in the
+same way, so the layout does not change the outcome there.

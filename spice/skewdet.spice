@@ -44,13 +44,12 @@ xdrv_rst RST VSSD VSSD VDDD VDDD RST_D sky130_fd_sc_hd__buf_1
 xdrv_fast FAST VSSD VSSD VDDD VDDD FAST_D sky130_fd_sc_hd__buf_1
 
 * wire estimates between cells
-* The taps run to five cells each as matched stars, so both carry the same estimate.
+* The taps run to five cells each as matched stars, so both carry the same estimate. The summing
+* nodes lie inside int_caps, whose extracted netlist carries their wiring.
 cw_cmtr CMT_R VSSA 10f
 cw_cmtf CMT_F VSSA 10f
 cw_rep REP VSSA 4f
 cw_ref REF VSSA 4f
-cw_sump SUM_P VSSA 3f
-cw_sumn SUM_N VSSA 3f
 cw_aip AIP VSSA 2f
 cw_ain AIN VSSA 2f
 cw_aop AOP VSSA 3f

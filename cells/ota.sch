@@ -103,23 +103,23 @@ C {devices/lab_pin.sym} 700 660 0 0 {name=l38 lab=PBF}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 740 660 0 0 {name=l40 lab=VDDA}
 T {fast leg 15 uA} 770 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 660 0 0 {name=MIP W=30 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 660 0 0 {name=MIP W=30 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 690 0 0 {name=l41 lab=DP}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1160 690 0 0 {name=l41 lab=FP}
 C {devices/lab_pin.sym} 1120 660 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l43 lab=TAIL}
-C {devices/lab_pin.sym} 1160 660 0 0 {name=l44 lab=TAIL}
-T {weak inversion for gm/Id, body on source for headroom at 0.45 V} 1190 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=MIN W=30 L=0.5 nf=1 mult=1
+C {devices/lab_pin.sym} 1160 660 0 0 {name=l44 lab=VDDA}
+T {low threshold, so the tail keeps 0.5 V at ss_n40C_1v62; body on VDDA lifts the threshold at ff_125C_1v98, where the pair's drain sits only 0.1 V under TAIL; L = 1 for gain} 1190 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MIN W=30 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 690 0 0 {name=l45 lab=DN}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 690 0 0 {name=l45 lab=FN}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l46 lab=INN}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l47 lab=TAIL}
-C {devices/lab_pin.sym} 1580 660 0 0 {name=l48 lab=TAIL}
+C {devices/lab_pin.sym} 1580 660 0 0 {name=l48 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 660 0 0 {name=MLP1 W=1 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,19 +172,19 @@ C {devices/lab_pin.sym} 1960 920 0 0 {name=l70 lab=CMC}
 C {devices/lab_pin.sym} 2000 950 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 2000 920 0 0 {name=l72 lab=VSSA}
 T {output stage} 300 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1180 0 0 {name=MDP W=20 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1180 0 0 {name=MDP W=20 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l73 lab=OUTP}
 C {devices/lab_pin.sym} 280 1180 0 0 {name=l74 lab=FP}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l75 lab=VSSA}
 C {devices/lab_pin.sym} 320 1180 0 0 {name=l76 lab=VSSA}
-T {driver 40 uA fast} 350 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1180 0 0 {name=MDN W=20 L=1 nf=1 mult=1
+T {driver 40 uA fast, low threshold to keep FP under the pair's drain limit} 350 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1180 0 0 {name=MDN W=20 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 1150 0 0 {name=l77 lab=OUTN}
 C {devices/lab_pin.sym} 700 1180 0 0 {name=l78 lab=FN}
 C {devices/lab_pin.sym} 740 1210 0 0 {name=l79 lab=VSSA}
@@ -329,39 +329,20 @@ C {devices/lab_pin.sym} 2000 2220 0 0 {name=l146 lab=VSSA}
 T {matches the CMC diode} 2030 2260 0 0 0.25 0.25 {}
 T {input-range clamp} 300 2380 0 0 0.4 0.4 {}
 T {In reset the OTA runs in unity gain, so its input common mode follows its output. Without these devices a high output common mode starves the input pair, FP and FN fall, the outputs stay high and the CMFB can't act: a second operating point. Here the tail current passes to FP and FN whenever the inputs rise above VOCM, so the CMFB keeps control.} 300 2340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=MCL1 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2480 0 0 {name=MCL1 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 2510 0 0 {name=l147 lab=FP}
 C {devices/lab_pin.sym} 280 2480 0 0 {name=l148 lab=VOCM}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l149 lab=TAIL}
-C {devices/lab_pin.sym} 320 2480 0 0 {name=l150 lab=TAIL}
-T {gate at VOCM, takes 8% of the tail in normal use} 350 2520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2480 0 0 {name=MCL2 W=2 L=0.5 nf=1 mult=1
+C {devices/lab_pin.sym} 320 2480 0 0 {name=l150 lab=VDDA}
+T {same device and body as the pair, gate at VOCM: 5% of the tail in normal use} 350 2520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2480 0 0 {name=MCL2 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 2510 0 0 {name=l151 lab=FN}
 C {devices/lab_pin.sym} 700 2480 0 0 {name=l152 lab=VOCM}
 C {devices/lab_pin.sym} 740 2450 0 0 {name=l153 lab=TAIL}
-C {devices/lab_pin.sym} 740 2480 0 0 {name=l154 lab=TAIL}
-T {input cascodes} 300 2640 0 0 0.4 0.4 {}
-T {With the drivers' drains at VDDA/4 the second stage lost about 3 dB, so the pair is cascoded. The gates sit on VSSA: a pfet_01v8 needs about 1 V of source-gate voltage, which leaves the pair about 0.38 V of source-drain voltage at tt.} 300 2600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2740 0 0 {name=MCAP W=15 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2770 0 0 {name=l155 lab=FP}
-C {devices/lab_pin.sym} 280 2740 0 0 {name=l156 lab=VSSA}
-C {devices/lab_pin.sym} 320 2710 0 0 {name=l157 lab=DP}
-C {devices/lab_pin.sym} 320 2740 0 0 {name=l158 lab=DP}
-T {half the pair, body on source for a low drop} 350 2780 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2740 0 0 {name=MCAN W=15 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2770 0 0 {name=l159 lab=FN}
-C {devices/lab_pin.sym} 700 2740 0 0 {name=l160 lab=VSSA}
-C {devices/lab_pin.sym} 740 2710 0 0 {name=l161 lab=DN}
-C {devices/lab_pin.sym} 740 2740 0 0 {name=l162 lab=DN}
+C {devices/lab_pin.sym} 740 2480 0 0 {name=l154 lab=VDDA}

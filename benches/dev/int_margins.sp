@@ -32,7 +32,7 @@ op
 echo "node levels: fast VOCM $&v(xf.vocm) VCM_B $&v(xf.vcm_b) OUT $&v(xf.outp) $&v(xf.outn) SUM $&v(xf.sum_p) TAIL $&v(xf.xota.tail) FP $&v(xf.xota.fp) CS1 $&v(xf.xota.cs1) CMC $&v(xf.xota.cmc) PB $&v(xf.pb) NB $&v(xf.nb)"
 echo "node levels: slow VOCM $&v(xs.vocm) VCM_B $&v(xs.vcm_b) OUT $&v(xs.outp) $&v(xs.outn) SUM $&v(xs.sum_p) TAIL $&v(xs.xota.tail) FP $&v(xs.xota.fp) CS1 $&v(xs.xota.cs1) CMC $&v(xs.xota.cmc) PB $&v(xs.pb) NB $&v(xs.nb)"
 foreach side f s
-  foreach dev mlp1 mlp2 mlp3 mln1 mln2 mln3 mdp mdn mcx mcy
+  foreach dev mlp1 mlp2 mlp3 mln1 mln2 mln3 mcx mcy
     let id = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8[id]
     let vds = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8[vds]
     let vdsat = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
@@ -40,7 +40,15 @@ foreach side f s
     let margin = abs(vds) - abs(vdsat)
     echo "margin $side $dev id $&id vds $&vds vdsat $&vdsat gds $&gds margin $&margin"
   end
-  foreach dev mt1 mt2 mip min mop1 mop2 mon1 mon2 mc1 mc2 mc3 mc4 mcl1 mcl2 mcap mcan
+  foreach dev mdp mdn
+    let id = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+    let vds = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let gds = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[gds]
+    let margin = abs(vds) - abs(vdsat)
+    echo "margin $side $dev id $&id vds $&vds vdsat $&vdsat gds $&gds margin $&margin"
+  end
+  foreach dev mt1 mt2 mop1 mop2 mon1 mon2 mc1 mc2 mc3 mc4
     let id = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8[id]
     let vds = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8[vds]
     let vdsat = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
@@ -48,7 +56,7 @@ foreach side f s
     let margin = abs(vds) - abs(vdsat)
     echo "margin $side $dev id $&id vds $&vds vdsat $&vdsat gds $&gds margin $&margin"
   end
-  foreach dev msp mrp msn mrn
+  foreach dev mip min mcl1 mcl2 msp mrp msn mrn
     let id = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
     let vds = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
     let vdsat = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]

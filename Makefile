@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= detect_fast
 
-.PHONY: all deps netlist rtl sim signoff test clean
+.PHONY: all deps netlist rtl layout sim signoff test clean
 
 all: deps netlist rtl
 
@@ -28,6 +28,14 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 	@! grep -q 'IS MISSING' $@
+
+layout: build/layout/ota.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds $@
 
 rtl: build/rtl/sequencer.vvp
 

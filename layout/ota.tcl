@@ -152,12 +152,15 @@ proc row {dir x gap devices} {
 set extent {}
 
 # PMOS row: input pair on the axis, tail and clamps beside it, output loads
-# outside, speed select to the left, CMFB to the right
+# outside, speed select to the left, CMFB to the right. The fast tail MT2 keeps
+# one 15 um finger: drawn as three 5 um fingers it gave a larger tail current at
+# ff_125C_1v98, where the CMFB then lost the output common mode (84 mV).
+# The other wide devices are fingered, and their parallel fingers merge in LVS.
 set gap_p 1.9
 set xr [row 1 [expr {$gap_p / 2.0}] $gap_p {
     {MIN  pfet_01v8_lvt 5    1   6 INN  TAIL FN   VDDA}
     {MCL2 pfet_01v8_lvt 2    1   1 VOCM TAIL FN   VDDA}
-    {MT2  pfet_01v8     5    1   3 PBF  VDDA TAIL VDDA}
+    {MT2  pfet_01v8     15   1   1 PBF  VDDA TAIL VDDA}
     {MON1 pfet_01v8     5    1   2 PB   VDDA OUTN VDDA}
     {MON2 pfet_01v8     5    1   6 PBF  VDDA OUTN VDDA}
 }]

@@ -7,7 +7,7 @@ BENCH ?= detect_fast
 
 .PHONY: all deps netlist rtl layout sim signoff test clean
 
-all: deps netlist rtl
+all: deps netlist rtl layout
 
 deps: build/.deps
 

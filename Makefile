@@ -29,13 +29,17 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 	@! grep -q 'IS MISSING' $@
 
-layout: build/layout/int_caps.gds
+LAYOUTS := int_caps ota
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic runs in a folder of its own for each block, since it leaves files where it runs
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
-	@test -s $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && LAYOUT_OUT=. magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds $@
 
 rtl: build/rtl/sequencer.vvp
 

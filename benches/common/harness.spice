@@ -29,27 +29,10 @@ vref_a ref_a 0 pulse(0 {vdd} {75n+shift-skew_a} 50p 50p 4.95n 160n)
 vref_b ref_b 0 pulse(0 {vdd} {75n+shift-skew_b} 50p 50p 4.95n 160n)
 * Time grid of 2 ps over the sampling window of every cycle. The solver's own steps near the two
 * sampling edges moved a +2 ps read by up to 25% at reltol 1e-4; with this grid the reads agree with
-* reltol 1e-5 (failure note on the sampling-window grid).
-vgrid grid 0 pwl(0 0 79700p 0 79702p 0.001 79704p 0.0 79706p 0.001 79708p 0.0 79710p 0.001 79712p
-+ 0.0 79714p 0.001 79716p 0.0 79718p 0.001 79720p 0.0 79722p 0.001 79724p 0.0 79726p 0.001 79728p
-+ 0.0 79730p 0.001 79732p 0.0 79734p 0.001 79736p 0.0 79738p 0.001 79740p 0.0 79742p 0.001 79744p
-+ 0.0 79746p 0.001 79748p 0.0 79750p 0.001 79752p 0.0 79754p 0.001 79756p 0.0 79758p 0.001 79760p
-+ 0.0 79762p 0.001 79764p 0.0 79766p 0.001 79768p 0.0 79770p 0.001 79772p 0.0 79774p 0.001 79776p
-+ 0.0 79778p 0.001 79780p 0.0 79782p 0.001 79784p 0.0 79786p 0.001 79788p 0.0 79790p 0.001 79792p
-+ 0.0 79794p 0.001 79796p 0.0 79798p 0.001 79800p 0.0 79802p 0.001 79804p 0.0 79806p 0.001 79808p
-+ 0.0 79810p 0.001 79812p 0.0 79814p 0.001 79816p 0.0 79818p 0.001 79820p 0.0 79822p 0.001 79824p
-+ 0.0 79826p 0.001 79828p 0.0 79830p 0.001 79832p 0.0 79834p 0.001 79836p 0.0 79838p 0.001 79840p
-+ 0.0 79842p 0.001 79844p 0.0 79846p 0.001 79848p 0.0 79850p 0.001 79852p 0.0 79854p 0.001 79856p
-+ 0.0 79858p 0.001 79860p 0.0 79862p 0.001 79864p 0.0 79866p 0.001 79868p 0.0 79870p 0.001 79872p
-+ 0.0 79874p 0.001 79876p 0.0 79878p 0.001 79880p 0.0 79882p 0.001 79884p 0.0 79886p 0.001 79888p
-+ 0.0 79890p 0.001 79892p 0.0 79894p 0.001 79896p 0.0 79898p 0.001 79900p 0.0 79902p 0.001 79904p
-+ 0.0 79906p 0.001 79908p 0.0 79910p 0.001 79912p 0.0 79914p 0.001 79916p 0.0 79918p 0.001 79920p
-+ 0.0 79922p 0.001 79924p 0.0 79926p 0.001 79928p 0.0 79930p 0.001 79932p 0.0 79934p 0.001 79936p
-+ 0.0 79938p 0.001 79940p 0.0 79942p 0.001 79944p 0.0 79946p 0.001 79948p 0.0 79950p 0.001 79952p
-+ 0.0 79954p 0.001 79956p 0.0 79958p 0.001 79960p 0.0 79962p 0.001 79964p 0.0 79966p 0.001 79968p
-+ 0.0 79970p 0.001 79972p 0.0 79974p 0.001 79976p 0.0 79978p 0.001 79980p 0.0 79982p 0.001 79984p
-+ 0.0 79986p 0.001 79988p 0.0 79990p 0.001 79992p 0.0 79994p 0.001 79996p 0.0 79998p 0.001 80000p
-+ 0.0 160n 0 r=0 td={shift+300p})
+* reltol 1e-5 (failure note on the sampling-window grid). The window, 80.05 to 80.55 ns of each
+* cycle, holds the sampling edges at every corner (80.40 ns at ss_n40C_1v62); its points fall 1 ps
+* off the sources' 5 ps edge grid so that no two breakpoints meet.
+.include $ROOT/benches/common/sampling_grid.spice
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 

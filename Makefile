@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= detect_fast
 
-.PHONY: all deps netlist rtl layout sim signoff test clean
+.PHONY: all deps netlist rtl layout layout-png sim signoff test clean
 
 all: deps netlist rtl layout
 
@@ -40,6 +40,10 @@ build/layout/%.gds: layout/%.tcl
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds
 	mv build/layout/$*/$*.gds $@
+
+# layout pictures for the README, committed; PYTHON_EXE has the klayout module
+layout-png: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png --width 900; done
 
 rtl: build/rtl/sequencer.vvp
 

@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1160 690 0 0 {name=l41 lab=FP}
 C {devices/lab_pin.sym} 1120 660 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l43 lab=TAIL}
 C {devices/lab_pin.sym} 1160 660 0 0 {name=l44 lab=VDDA}
-T {low threshold, so the tail keeps 0.5 V at ss_n40C_1v62; body on VDDA lifts the threshold at ff_125C_1v98, where the pair's drain sits only 0.1 V under TAIL; L = 1 for gain} 1190 700 0 0 0.25 0.25 {}
+T {low threshold, so the tail keeps 0.4 V at ss_n40C_1v62; body on VDDA lifts the threshold most at ff_125C_1v98, which keeps the pair saturated above FP there; L = 1 for gain} 1190 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MIN W=30 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

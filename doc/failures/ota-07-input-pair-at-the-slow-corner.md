@@ -13,15 +13,18 @@ We changed three things, so that the stack fits at both ends:
 | MIP, MIN | pfet_01v8 30/0.5 um, body on TAIL | pfet_01v8_lvt 30/1 um, body on VDDA | tail headroom at ss; body effect lifts the threshold most at ff, where the supply is highest |
 | MDP, MDN | nfet_01v8 20/1 um | nfet_01v8_lvt 20/1 um | FP and FN fall to 0.52 to 0.64 V, under the pair's drain limit |
 | MCAP, MCAN | pfet_01v8 15/0.5 um cascodes, gates on VSSA | removed | no room for a cascode at ff_125C_1v98 |
+| MCL1, MCL2 | pfet_01v8 2/0.5 um, body on TAIL | pfet_01v8_lvt 2/1 um, body on VDDA | the clamps must follow the pair's threshold (see below) |
 
-`signoff sim signoff/skewdet.toml ota_loop`, `int_step` and `startup` at each corner (2026-12-21) then gave:
+The input-range clamps first kept their pfet_01v8 devices. Their gates sit at VOCM, so they take the tail only when TAIL rises a pfet_01v8 threshold above VOCM, which at −40 C is more than the low-threshold pair allows before it turns off. The startup bench at the crossed corner of ss transistors with low resistors and caps (doc/attempts/crossings.md) then found the fast OTA latched with both outputs at 1.03 V. Clamps of the pair's own device type and body take 5% of the tail in normal use and start that corner in 0.59 us.
+
+`signoff sim signoff/skewdet.toml ota_loop`, `int_step` and `startup` at each corner on the final schematic (2026-12-21) gave:
 
 | Corner | PM fast / slow (deg) | CM PM fast / slow (deg) | DC gain fast / slow (dB) | GBW fast / slow (MHz) | settle_ns | startup (us) |
 |---|---|---|---|---|---|---|
-| tt | 79.6 / 78.0 | 78.7 / 76.5 | 70.1 / 69.2 | 132 / 44 | 52.2 | 0.96 |
-| ss_n40C_1v62 | 80.1 / 77.9 | 79.4 / 78.9 | 70.7 / 69.1 | 144 / 47 | 46.8 | 1.18 |
-| ff_125C_1v98 | 79.2 / 77.6 | 79.8 / 77.3 | 68.6 / 68.9 | 123 / 42 | 59.2 | 0.78 |
+| tt | 80.2 / 79.0 | 78.9 / 76.6 | 69.3 / 68.3 | 125 / 41 | 54.4 | 0.96 |
+| ss_n40C_1v62 | 80.7 / 78.8 | 79.5 / 79.0 | 70.0 / 68.3 | 136 / 43 | 48.9 | 1.18 |
+| ff_125C_1v98 | 79.8 / 78.4 | 80.0 / 77.4 | 67.8 / 68.1 | 117 / 39 | 61.5 | 0.78 |
 
-The `.op` at ss_n40C_1v62 leaves at least 100 mV of V_DS − V_DSAT on every OTA device in both speeds (tail 1.04 V fast, 0.96 V slow). The CMFB sense pairs keep less at tt (57 mV fast) and none at ff_125C_1v98, as before the change.
+The `.op` at ss_n40C_1v62 leaves at least 223 mV of V_DS − V_DSAT on every OTA device in both speeds, the least on the CMFB sense pairs, with the tail at 1.21 V fast and 1.14 V slow (`signoff sim benches/dev/int_dev.toml int_margins --corner ss_n40C_1v62 --schematic`, 2026-12-21). The CMFB sense pairs keep less at tt (57 mV fast) and none at ff_125C_1v98, as before the change.
 
-The DC gain is now about 70 dB against the 80 dB that the plan aimed at. A pair of 30/2 um gave 74 dB but settled in 82 to 112 ns, and wider 40/2 um drivers gave 72 dB with 67 degrees of margin and 89 MHz at ff_125C_1v98. At 70 dB and a noise gain near 7 a transfer loses about 0.2% of its charge, which is small against the ±40% gain spread. The shortfall is listed in signoff/pending as ota-dc-gain.
+The DC gain is now 68 to 70 dB against the 80 dB that the plan aimed at. A pair of 30/2 um gave 74 dB but settled in 82 to 112 ns, and wider 40/2 um drivers gave 72 dB with 67 degrees of margin and 89 MHz at ff_125C_1v98. At 70 dB and a noise gain near 7 a transfer loses about 0.2% of its charge, which is small against the ±40% gain spread. The shortfall is listed in signoff/pending as ota-dc-gain.

@@ -503,3 +503,70 @@ review.
      - none (trial not kept)
      - The dummies were not kept (attempts on delta).
      - detect_fast at tt with the trial: sign_ok 0 (2026-12-20).
+
+Corner work
+-----------
+
+The cases below came from the runs at ss_n40C_1v62 and ff_125C_1v98, the crossed corners
+(doc/attempts/crossings.md) and the first drawn blocks. They changed no part of the architecture,
+so no new review of the plan was made. Every run is of 2026-12-21, with the sign-off options of
+signoff/skewdet.toml unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ss_n40C_1v62 the fast OTA's pfet_01v8 pair needs about 1.1 V of source-gate voltage, so
+       its tail sat at 1.6 V in triode and the operating point had no gain (DR26). detect_fast read
+       -0.179 mV/ps/cycle there, the fast common-mode margin was -41 deg, settling 290 ns.
+     - serious
+     - pfet_01v8_lvt pair 30/1 um with its body on VDDA, nfet_01v8_lvt drivers, cascodes removed
+       (failure note on the input pair at the slow corner). DC gain falls to 68 to 70 dB against the
+       plan's 80 dB (pending row ota-dc-gain).
+     - ota_loop, int_step, startup at every corner; int_margins at ss_n40C_1v62 (least margin
+       223 mV); all in that failure note.
+   * - F2
+     - With the low-threshold pair, the pfet_01v8 input-range clamps no longer turn on before the
+       pair turns off at -40 C: startup at ss transistors with low resistors and caps latched the fast
+       OTA with its outputs at 1.03 V.
+     - serious
+     - Clamps of the pair's device type and body (pfet_01v8_lvt 2/1 um, body on VDDA).
+     - startup at ss_n40C_1v62_rclow of benches/dev/crossings.toml: 0.59 us.
+   * - F3
+     - The sampling edges at ss_n40C_1v62 cross at 80.40 ns, after the 2 ps grid window; with the
+       rising tap at 83 mV/ns the solver's own steps flipped the read's sign (-0.194 mV/ps/cycle).
+     - serious
+     - Grid window 80.05 to 80.55 ns on odd picoseconds (failure note on the grid window at the
+       slow corner).
+     - detect_fast at tt and ss_n40C_1v62 on a copy with the new window: 0.0973 and 0.0684
+       mV/ps/cycle; every whole-circuit bench at every corner with it before CI (README table).
+   * - F4
+     - The drawn OTA's CMC net runs from the CMFB at one end to the first-stage loads in the middle
+       (18.4 fF), and its common-mode margin falls to 55.6 deg at tt and 43.6 deg at ss_n40C_1v62
+       (ota_loop on the extracted OTA, signoff/ota.toml), under the 60 deg of ota_cm_pm_fast.
+     - serious
+     - Open: place the CMFB beside MLP3 and MLN3 or lower the CMC load; until then the whole circuit
+       simulates the OTA's schematic (pending row layout).
+     - ota_loop on the extracted OTA at three corners.
+   * - F5
+     - The fast first stage's current balance has little room at ff_125C_1v98: drawing MT2 as three
+       5 um fingers (an exact 3:1 copy of the PB diode) let the pair's current exceed what the
+       fixed loads and the CMFB can sink, and the fast OTA's outputs fell to 84 mV (failure note on
+       the fingered tail).
+     - serious (not sized yet)
+     - Open: re-balance the fixed loads against the tail with margin for mismatch (pending row
+       ota-balance).
+     - ota_loop with MT2 split on a copy of the netlist, 27.5 dB fast at ff_125C_1v98.
+   * - F6
+     - Magic extracts 2.85 fF between each Cf's plates beside the MIM device, about 9% of Cf; the
+       whole-circuit gain at tt falls from 0.0973 to 0.0907 mV/ps/cycle with int_caps extracted.
+       Whether the MIM model already holds this fringe was not checked.
+     - minor
+     - Open (pending row int_caps-cf-fringe).
+     - detect_fast at tt with int_caps extracted.

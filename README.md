@@ -52,7 +52,7 @@ the channel samples late, and the gain is R / (N t).
 | `inj_net` | `cells/inj_net.sch` | coupling caps, common-mode resistors and bridge caps, RC-delayed current-starved injection driver with its park, the two common-mode taps |
 | `sw_array` | `cells/sw_array.sch`, `cells/sw_cell.sch` | five copies of one sampling cell, the idle replicas' tap loads copied onto CMT_F, REF's dummy transfer drains, the J bus and its copy with their drains |
 | `int_caps` | `cells/int_caps.sch` | polarity switches, input and output choppers, feedback caps, reset |
-| `ota` | `cells/ota.sch` | two-stage Miller OTA with a cascoded input pair and common-mode feedback, two speeds |
+| `ota` | `cells/ota.sch` | two-stage Miller OTA with a low-threshold PMOS input pair and common-mode feedback, two speeds |
 | `bias` | `cells/bias.sch` | current mirrors from IREF, VOCM and VCM_B dividers (both VDDA/4) |
 | `skewdet` | `spice/skewdet.spice` | top level: the five cells and the kit buffers that drive the phases |
 | `sequencer` | `rtl/sequencer.sv` | cycle counter, phases, polarity, chop, reset and read strobes |
@@ -95,54 +95,67 @@ no settling.
 
 ## Results
 
-The second revision is judged on the schematic with estimated wire loads; nothing is drawn yet. The
-table gives the figures of a whole `.ci/run` on a clean clone of commit 908632d (HOME empty, shared/
-beside it, 8 cores, reltol 3e-4 and chgtol 1e-15 with KLU and the 2 ps sampling-window grid; disturb
-at reltol 1e-4), 2026-12-20, which ended SIGNOFF OPEN with exit 0 after 134.8 minutes and 925
-CPU-minutes, with up to seven development runs sharing the machine for its first 70 minutes. Rows
-marked (dev) come from single runs at tt without mismatch (`signoff sim CONFIG BENCH --corner tt
---samples 0`, 2026-12-20, CONFIG named in `doc/design_review.rst`), at reltol 1e-4.
+The detector is judged on the schematic with estimated wire loads, except int_caps, which is
+simulated from its extracted layout. int_caps and the OTA are drawn and pass DRC and LVS in their
+own configurations (`doc/layout.md`). The figures of the whole circuit without mismatch come from
+single runs of `signoff sim signoff/skewdet.toml BENCH --corner C --samples 0` on 2026-12-21 at the
+sign-off options (reltol 3e-4, chgtol 1e-15, KLU, the 2 ps sampling-window grid; disturb at reltol
+1e-4), on the circuit of this commit. The mismatch figures (zero_fast and disturb over ten samples)
+come from the clean-clone CI run of 908632d on 2026-12-20, before the OTA, the grid window and the
+extracted int_caps changed, and CI on this commit gives them anew. Rows marked (dev) are single runs
+at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0973 | -0.179 | 0.107 |
-| detect_fast.sign_ok | 1 | 1 (+0.746 mV at +2 ps, -0.803 mV at -2 ps) | 0 (-0.760, +2.10 mV) | 1 (+0.850, -0.845 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 185 | | |
-| detect_fast.sum_cm_drift_mv (plan: 30) | | 24.2 | 344 | 24.9 |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0930 | 0.0134 | 0.104 |
-| detect_slow reads at +2 and -2 ps | | +0.292, -0.448 mV | +1.240, +1.134 mV | +0.290, -0.535 mV |
-| detect_slow.idd_ua | at most 130 (stretch) | 91.2 | | |
-| zero_fast.residue_ps | at most 0.5 | 0.66 to 19.9 ps over ten samples | 1.47 to 43.5 ps | 0.94 to 24.4 ps |
-| detect_fast.residue_tone_ps, offset of the +-2 ps reads without mismatch | | 0.072 (0.023 at reltol 1e-4, 0.029 at 1e-5) | 0.94 | 0.0091 |
-| reads against skew, -4 to +4 ps (dev) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
-| gain over the INJ sweep of +-0.3 ns (dev) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
-| zero_fast without mismatch (dev) | | 0.024 ps with the tone, 0.004 ps without | | |
-| disturb.dv_held_mv | at most 0.4 | 0.726 to 0.835 mV over ten samples; 0.769 (dev, no mismatch; 0.763 at reltol 1e-5) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 73.7 / 73.7 | 75.2 / 74.1 | 72.8 / 72.6 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 77.6 / 76.5 | -41.2 / 70.1 | 78.9 / 77.0 |
-| int_step.settle_ns | at most 80 | 45.7 | 290.2 | 49.4 |
-| startup.settle_us | at most 2 | 0.96 | no figure (ngspice stops) | 0.78 |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0910 | 0.0637 | 0.1008 |
+| detect_fast.sign_ok | 1 | 1 (+0.761 mV at +2 ps, -0.652 mV at -2 ps) | 1 (+0.300, -0.828 mV) | 1 (+0.652, -0.907 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 186 | | |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 20.6 | 26.9 | 15.4 |
+| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0876 | 0.0625 | 0.0943 |
+| detect_slow reads at +2 and -2 ps | | +0.404, -0.276 mV | +0.219, -0.334 mV | +0.508, -0.222 mV |
+| detect_slow.idd_ua | at most 130 (stretch) | 91.4 | | |
+| zero_fast.residue_ps without mismatch | | 0.168 | 1.02 | 0.318 |
+| zero_fast.residue_ps over ten samples (CI of 908632d) | at most 0.5 | 0.66 to 19.9 ps | 1.47 to 43.5 ps | 0.94 to 24.4 ps |
+| reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
+| gain over the INJ sweep of +-0.3 ns (dev, before the changes above) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
+| disturb.dv_held_mv over ten samples (CI of 908632d) | at most 0.4 | 0.726 to 0.835 mV; 0.769 (dev, no mismatch) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
+| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 80.2 / 79.0 | 80.7 / 78.8 | 79.8 / 78.4 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 78.9 / 76.6 | 79.5 / 79.0 | 80.0 / 77.4 |
+| ota_loop.dc_gain_fast_db / slow (plan: 80) | | 69.3 / 68.3 | 70.0 / 68.3 | 67.8 / 68.1 |
+| int_step.settle_ns | at most 80 | 54.4 | 48.9 | 61.5 |
+| startup.settle_us | at most 2 | 0.96 | 1.18 | 0.78 |
+| ota_loop.pm_fast_deg, extracted OTA (signoff/ota.toml) | at least 60 | 81.3 | 81.4 | 80.9 |
+| int_step.settle_ns, extracted int_caps (signoff/int_caps.toml) | at most 80 | 55.2 | 49.8 | 61.8 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
-At tt and ff_125C_1v98 the detector reads the right sign with a gain near the 0.1 mV/ps/cycle
-that the slope and the cap ratio predict, and without mismatch the two reads' offset is 0.07 ps
-(0.02 ps at reltol 1e-4). At tt the read is a line in skew from -4 to +4 ps (single-point gains within 2.1% of the line), the
-gain moves by at most 3.2% when INJ moves 0.3 ns either way in either speed, and the zero-skew read
-without the tone is 0.004 ps (development runs at reltol 1e-4 named in the review table, rows DR19
-and DR30). The slow corner does not work yet, because the fast OTA has no input headroom there. Under mismatch the
-zero-skew reads are still several ps to tens of ps, so the mismatch terms of the review tables (rows
-C and E of `doc/design_review.rst`) are the next work. The fast bench also prints the tap figures:
-the taps sit +19.6 mV (rising) and +19.0 mV (falling) from their mean at t_s against 2.5 mV, their
-slopes agree within 0.52%, their levels still move by up to 83 uV a cycle, and the summing-node
-common mode moves by 24.2 mV over a read. Every open item is listed with its figures in
-`signoff/pending`, which CI prints. How the design got here is in `doc/failures/`, and the review
-table with its runs is `doc/design_review.rst`.
+The detector reads the right sign at all three corners, with a fast gain of 0.064 to 0.101
+mV/ps/cycle and a slow one of 0.063 to 0.094, both about 30% under typical at the slow corner. The slow corner works since the OTA's input pair
+moved to low-threshold devices (failure note on the input pair at the slow corner) and the
+sampling-window grid moved to cover that corner's sampling edges (failure note on the grid window
+at the slow corner). With int_caps extracted the gain at tt is 0.091 against 0.097 on the
+schematic, since Magic finds 2.85 fF beside each Cf. Without mismatch the zero-skew read is 0.17 ps
+at tt and 1.0 ps at the slow corner. Under mismatch the zero-skew reads are still several ps to
+tens of ps, so the mismatch terms of the review tables (rows C and E of `doc/design_review.rst`)
+are the next work, and the disturbance of the channels' held samples is over its limit at every
+corner. The crossed corners of temperature, supply and passives were run outside CI
+(`doc/attempts/crossings.md`). Every open item is listed with its figures in `signoff/pending`,
+which CI prints. How the design got here is in `doc/failures/`, and the review table with its runs
+is `doc/design_review.rst`.
+
+| Layout | |
+|---|---|
+| int_caps, 56.2 x 20.8 um | ![int_caps](doc/img/int_caps.png) |
+| OTA, 132.4 x 52.6 um | ![ota](doc/img/ota.png) |
+
+The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout).
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
-| zero_fast (one sample) | 14.3 | as above, zero_fast |
+| detect_fast | 18.2 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` on this commit's circuit, 2026-12-21, eight to twelve runs sharing the 8 cores |
+| zero_fast (one sample) | 20.1 | as above, zero_fast |
+| detect_fast before the grid window and int_caps changes | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
+| zero_fast (one sample), before those changes | 14.3 | as above, zero_fast |
 | detect_fast at reltol 1e-4 | 22.9 | as above with reltol 1e-4, the options before the failure note on the CI time-out |
 | zero_fast at reltol 1e-4 | 22.9 | as above |
 | detect_slow | 54 | the clean-clone CI run of 908632d, eleven runs sharing the 8 cores (wall time of a one-thread run) |
@@ -152,6 +165,8 @@ table with its runs is `doc/design_review.rst`.
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
+| signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 3.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1`, 2026-12-21, shared machine |
+| signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 5.1 | `/usr/bin/time signoff run signoff/ota.toml -j 1`, 2026-12-21, shared machine |
 | whole `.ci/run` | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d described under Results, 8 cores shared with up to seven development runs for its first 70 minutes |
 
 The CPU minutes depend on the load: the first 480 ns of detect_fast (`signoff sim benches/dev/cpu.toml
@@ -162,13 +177,13 @@ after each channel clock edge (about 110 time points a 5 ns slot), and of the 60
 finish within its 120 minutes; sign-off now runs at reltol 3e-4, which keeps the reads' offset
 without mismatch within 0.06 ps of a reltol 1e-5 run but moves a zero_fast residue under mismatch
 by up to 0.84 ps, so that row cannot be judged met at this setting (failure note on the CI time-out). A whole-circuit fast run still
-costs about 15 CPU-minutes and CI makes about 41 of them besides 30 disturb samples of about 5.5,
+costs 15 to 20 CPU-minutes and CI makes about 41 of them besides 30 disturb samples of about 5.5,
 so the whole CI stays well over 200 CPU-minutes (pending row ci-time).
 
 ## Tools
 
 The project needs the tools of the `chip` machine: xschem, ngspice 45 with XSPICE and the Icarus
-co-simulation library, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and
+co-simulation library, Icarus Verilog, Magic for the layouts (Netgen and KLayout run inside `signoff`), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and
 scipy, and `signoff`, the sign-off command installed on the machine. `signoff run` runs every bench
 at the typical, slow and fast corners and with fixed-seed mismatch where a row asks for it, and
 holds each figure to the locked limits in `signoff/skewdet.limits.toml`. Its last line is the
@@ -197,6 +212,8 @@ make test     # the project's own tests
 | `benches/int_step.sp` | settle_ns, 0.1% settling of an integrator step, fast |
 | `benches/startup.sp` | settle_us after a supply ramp |
 | `scripts/seq_sim.py tb`, `reset` | the sequencer's self-checking bench and reset test in Icarus |
+| `signoff/int_caps.toml` | int_caps as drawn: DRC, LVS, and int_step on its extracted netlist |
+| `signoff/ota.toml` | the OTA as drawn: DRC, LVS, and ota_loop on its extracted netlist |
 
 `scripts/read_figures.py` turns the whole-circuit waveforms into gain, sign, residue and the tap
 figures, and prints the tap levels and the summing-node common mode at every t_s; its tests are in

@@ -65,22 +65,18 @@ to drop by about as much once int_caps is simulated as drawn.
 
 ### Results
 
-`signoff run signoff/int_caps.toml -j 2` on 2026-12-21 (2.7 CPU-minutes, 103 s wall on a shared
-machine) gave no DRC violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and
-the extracted figures below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from
-their schematics through `[spice] include`. The schematic figures are from `signoff sim
-signoff/int_caps.toml int_step --schematic` at each corner on the same day.
+`signoff run signoff/int_caps.toml -j 1` on 2026-12-21, with the OTA of the failure note on the
+input pair at the slow corner (3.4 CPU-minutes, 5.3 minutes wall on a shared machine), gave no DRC
+violation in KLayout or Magic, an LVS match of 32 devices and 17 ports, and the extracted figures
+below. The bench is `benches/int_step.sp`, whose OTA and bias cell come from their schematics
+through `[spice] include`. The step sizes are from the first run of this configuration, with the
+OTA before that change, when the slow corner's step did not reach the output.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| int_step.settle_ns, extracted int_caps (ns) | at most 80 | 46.39 | 290.6 | 49.89 |
-| int_step.settle_ns, schematic (ns) | | 45.72 | 290.2 | 49.35 |
-| int_step.step_mv, extracted (mV) | | -91.6 | 0.04 | -91.3 |
-| int_step.step_mv, schematic (mV) | | -99.6 | 0.03 | -100.7 |
-
-The slow corner misses the row because the fast OTA is starved there (its input pair has no
-headroom at ss_n40C_1v62), and the step never reaches the output. The schematic misses it in the
-same way, so the layout does not change the outcome there.
+| int_step.settle_ns, extracted int_caps (ns) | at most 80 | 55.2 | 49.8 | 61.8 |
+| int_step.step_mv, extracted (mV), first run | | -91.6 | | -91.3 |
+| int_step.step_mv, schematic (mV), first run | | -99.6 | | -100.7 |
 
 ## OTA
 
@@ -101,7 +97,7 @@ Both rows are built outwards from one vertical axis. In the PMOS row the input p
 
 The input pair is not in common centroid. A kit PCell holds one device, so the fingers of MIP and MIN cannot be interleaved without splitting each into separate devices, which the schematic would have to show. The pair is matched by mirror symmetry about the axis only, and a gradient across the pair appears as offset. The NMOS mirrors and loads are placed the same way.
 
-MT2 keeps its single 15 um finger because three 5 um fingers made the fast first stage lose its output common mode at ff_125C_1v98 (failure note ota-07).
+MT2 keeps its single 15 um finger because three 5 um fingers made the fast first stage lose its output common mode at ff_125C_1v98 (failure note on the fingered tail).
 
 ### Results
 

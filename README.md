@@ -97,13 +97,13 @@ no settling.
 
 The detector is judged on the schematic with estimated wire loads, except int_caps, which is
 simulated from its extracted layout. int_caps and the OTA are drawn and pass DRC and LVS in their
-own configurations (`doc/layout.md`). The figures of the whole circuit without mismatch come from
-single runs of `signoff sim signoff/skewdet.toml BENCH --corner C --samples 0` on 2026-12-21 at the
-sign-off options (reltol 3e-4, chgtol 1e-15, KLU, the 2 ps sampling-window grid; disturb at reltol
-1e-4), on the circuit of this commit. The mismatch figures (zero_fast and disturb over ten samples)
-come from the clean-clone CI run of 908632d on 2026-12-20, before the OTA, the grid window and the
-extracted int_caps changed, and CI on this commit gives them anew. Rows marked (dev) are single runs
-at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
+own configurations (`doc/layout.md`). The figures come from a whole `.ci/run` on a clean clone of
+commit 58457a3 (HOME empty, shared/ beside it, 8 cores, nothing else running; reltol 3e-4, chgtol
+1e-15, KLU and the 2 ps sampling-window grid; disturb at reltol 1e-4), 2026-12-21, which ended
+SIGNOFF PASS for int_caps and the OTA and SIGNOFF OPEN for skewdet, exit 0, after 135.9 minutes and
+1024 CPU-minutes. The zero_fast figures without mismatch and the detect_slow reads are single runs
+of `signoff sim signoff/skewdet.toml BENCH --corner C --samples 0` on the same circuit. Rows marked
+(dev) are single runs at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
@@ -115,10 +115,10 @@ at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
 | detect_slow reads at +2 and -2 ps | | +0.404, -0.276 mV | +0.219, -0.334 mV | +0.508, -0.222 mV |
 | detect_slow.idd_ua | at most 130 (stretch) | 91.4 | | |
 | zero_fast.residue_ps without mismatch | | 0.168 | 1.02 | 0.318 |
-| zero_fast.residue_ps over ten samples (CI of 908632d) | at most 0.5 | 0.66 to 19.9 ps | 1.47 to 43.5 ps | 0.94 to 24.4 ps |
+| zero_fast.residue_ps over ten samples | at most 0.5 | 1.29 to 49.2 ps | 0.569 to 47.8 ps | 0.747 to 48.7 ps |
 | reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
 | gain over the INJ sweep of +-0.3 ns (dev, before the changes above) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
-| disturb.dv_held_mv over ten samples (CI of 908632d) | at most 0.4 | 0.726 to 0.835 mV; 0.769 (dev, no mismatch) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
+| disturb.dv_held_mv over ten samples | at most 0.4 | 0.726 to 0.835 mV; 0.769 (dev, no mismatch) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
 | ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 80.2 / 79.0 | 80.7 / 78.8 | 79.8 / 78.4 |
 | ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 78.9 / 76.6 | 79.5 / 79.0 | 80.0 / 77.4 |
 | ota_loop.dc_gain_fast_db / slow (plan: 80) | | 69.3 / 68.3 | 70.0 / 68.3 | 67.8 / 68.1 |
@@ -167,7 +167,8 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 | seq_tb, seq_reset | 0.02 each | as above |
 | signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 3.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1`, 2026-12-21, shared machine |
 | signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 5.1 | `/usr/bin/time signoff run signoff/ota.toml -j 1`, 2026-12-21, shared machine |
-| whole `.ci/run` | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d described under Results, 8 cores shared with up to seven development runs for its first 70 minutes |
+| whole `.ci/run` | 1024 CPU-minutes, 135.9 minutes wall | the clean-clone run of 58457a3 described under Results, 8 cores, nothing else running |
+| whole `.ci/run` before the slow corner worked | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d, 8 cores shared with up to seven development runs for its first 70 minutes |
 
 The CPU minutes depend on the load: the first 480 ns of detect_fast (`signoff sim benches/dev/cpu.toml
 profile_fast --corner tt --samples 0`, reltol 1e-4, 2026-12-20) took 240 CPU-seconds alone on the

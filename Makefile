@@ -36,7 +36,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 # Magic runs in a folder of its own for each block, since it leaves files where it runs
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout/$*
-	cd build/layout/$* && LAYOUT_OUT=. magic -dnull -noconsole \
+	cd build/layout/$* && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds
 	mv build/layout/$*/$*.gds $@

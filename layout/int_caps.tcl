@@ -1,8 +1,5 @@
 # int_caps: one device row between two wiring channels, feedback caps above
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-
 drc off
 cellname create int_caps
 load int_caps
@@ -283,5 +280,5 @@ foreach net {REP REF SUM_P SUM_N OUTP OUTN AIP AIN AOP AON POL CHOP RST VCM_B VO
   incr index
 }
 
-gds write $out/int_caps.gds
+gds write int_caps.gds
 quit -noprompt

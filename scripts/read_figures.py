@@ -19,6 +19,9 @@ EN_AFTER_SAMPLE = 10e-9
 SLOPE_START = 0.5e-9
 SLOPE_END = 0.1e-9
 
+# A judged sampling edge must lie this far inside a window of the deck's time grid.
+GRID_MARGIN = 20e-12
+
 
 class DataError(Exception):
     pass
@@ -99,7 +102,50 @@ def tap_record(time, signals, t_s, period):
     return record
 
 
-def reads(time, signals, vdd, cycles):
+def grid_windows(path, name, shift=0.0):
+    """Windows (start, stop) in seconds of the PWL time grid in subcircuit `name` of `path`."""
+    try:
+        text = open(path).read().replace("\n+", " ")
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}") from error
+    body = None
+    for block in text.split(".subckt ")[1:]:
+        if block.split()[0] == name:
+            body = block
+    if body is None or "pwl(" not in body or ")" not in body:
+        raise DataError(f"{path}: no PWL grid in subcircuit {name}")
+    values = body[body.index("pwl(") + 4:body.index(")")].split()
+    try:
+        times = [float(value[:-1]) * 1e-12 for value in values[0::2] if value.endswith("p")]
+    except ValueError as error:
+        raise DataError(f"{path}: unreadable grid point in {name}") from error
+    if len(times) != len(values) // 2 or len(times) < 3:
+        raise DataError(f"{path}: the grid in {name} is not a list of picosecond points")
+    windows, start = [], None
+    for before, after in zip(times, times[1:]):
+        gap = after - before
+        if gap <= 0:
+            raise DataError(f"{path}: grid times in {name} do not rise")
+        if gap <= 2.5e-12:
+            start = before if start is None else start
+        elif start is not None:
+            windows.append((start + shift, before + shift))
+            start = None
+    if start is not None:
+        windows.append((start + shift, times[-1] + shift))
+    if not windows:
+        raise DataError(f"{path}: the grid in {name} has no window")
+    return windows
+
+
+def check_on_grid(instants, windows):
+    """Every judged sampling edge must fall inside a grid window, GRID_MARGIN from its ends."""
+    for instant in instants:
+        if not any(start + GRID_MARGIN <= instant <= stop - GRID_MARGIN for start, stop in windows):
+            raise DataError(f"the sampling edge at {instant:.6e} s is outside the time grid")
+
+
+def reads(time, signals, vdd, cycles, windows=None):
     """One record per read frame: X(0), X(N), the read R = X(N) - X(0), the skew and the taps."""
     strobes = crossings(time, signals["read"], vdd / 2)
     if len(strobes) < 2 or len(strobes) % 2:
@@ -110,6 +156,9 @@ def reads(time, signals, vdd, cycles):
     for first in range(0, len(strobes), 2):
         start, stop = strobes[first], strobes[first + 1]
         instants, skews = sampling_edges(time, signals, vdd, start, stop)
+        if windows is not None:
+            check_on_grid(instants, windows)
+            check_on_grid(instants - skews, windows)
         if len(skews) != cycles:
             raise DataError(f"read at {start:.4e} s has {len(skews)} sampling cycles, expected {cycles}")
         period = (instants[-1] - instants[0]) / (cycles - 1) if cycles > 1 else stop - start
@@ -221,11 +270,19 @@ def main(argv=None):
     parser.add_argument("data")
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--grid", required=True,
+                        help="FILE:SUBCKT, the deck's sampling-window time grid")
+    parser.add_argument("--shift-ps", type=float, default=0.0,
+                        help="the harness's shift, which moves the grid with the strobes")
     args = parser.parse_args(argv)
 
     try:
+        path, _, name = args.grid.rpartition(":")
+        if not path or not name:
+            raise DataError(f"--grid {args.grid} is not FILE:SUBCKT")
+        windows = grid_windows(path, name, args.shift_ps * 1e-12)
         time, signals = load(args.data)
-        records = reads(time, signals, args.vdd, args.cycles)
+        records = reads(time, signals, args.vdd, args.cycles, windows)
         result = figures(records, args.bench, args.cycles)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

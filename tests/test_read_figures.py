@@ -8,7 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import read_figures  # noqa: E402
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "read_figures.py"
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "read_figures.py"
+GRID = f"{ROOT / 'benches/common/sampling_grid.spice'}:sampling_grid_fast"
 VDD = 1.8
 CYCLE = 160e-9
 STEP = 25e-12
@@ -164,7 +166,8 @@ def test_tap_drift_per_cycle(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "detect_fast", str(tmp_path / "none.dat"),
-                             "--cycles", "4", "--vdd", "1.8"], capture_output=True, text=True)
+                             "--cycles", "4", "--vdd", "1.8", "--grid", GRID],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "gain" not in result.stdout
 
@@ -173,7 +176,8 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text("0 1 2\n3 4 five\n")
     result = subprocess.run([sys.executable, str(SCRIPT), "detect_fast", str(path),
-                             "--cycles", "4", "--vdd", "1.8"], capture_output=True, text=True)
+                             "--cycles", "4", "--vdd", "1.8", "--grid", GRID],
+                            capture_output=True, text=True)
     assert result.returncode != 0
 
 
@@ -201,3 +205,76 @@ def test_no_injection_read_as_charge(tmp_path):
     result = run(path, bench="no_injection")
     assert result["read_a_ac"] == pytest.approx(15.0, rel=0.02)
     assert result["read_b_ac"] == pytest.approx(15.0, rel=0.02)
+
+
+def write_grid(path, windows_ns, name="grid_test"):
+    """A grid subcircuit with 2 ps points over each (start, stop) window, in ns."""
+    points = ["0p 0"]
+    for start, stop in windows_ns:
+        for k, time_ps in enumerate(range(int(start * 1000), int(stop * 1000) + 1, 2)):
+            points.append(f"{time_ps}p {0.001 if k % 2 else 0}")
+    path.write_text(f".subckt {name} shift=0\nvgrid grid 0 pwl(" + "\n+ ".join(points)
+                    + " td={shift})\n.ends\n")
+
+
+def test_committed_fast_grid_windows():
+    path, _, name = GRID.rpartition(":")
+    windows = read_figures.grid_windows(path, name)
+    assert len(windows) == 8
+    assert windows[0][0] == pytest.approx(560.051e-9, abs=1e-15)
+    assert windows[0][1] == pytest.approx(560.551e-9, abs=1e-15)
+    assert windows[-1][0] == pytest.approx(2000.051e-9, abs=1e-15)
+
+
+def test_grid_shift_moves_the_windows(tmp_path):
+    grid = tmp_path / "grid.spice"
+    write_grid(grid, [(100.0, 100.5), (260.0, 260.5)])
+    plain = read_figures.grid_windows(grid, "grid_test")
+    moved = read_figures.grid_windows(grid, "grid_test", shift=-0.3e-9)
+    assert plain[1] == pytest.approx((260.0e-9, 260.5e-9), abs=1e-15)
+    assert moved[1] == pytest.approx((259.7e-9, 260.2e-9), abs=1e-15)
+
+
+def test_edge_inside_and_outside_the_grid(tmp_path):
+    windows = [(100.0e-9, 100.5e-9), (260.0e-9, 260.5e-9)]
+    read_figures.check_on_grid(np.array([100.25e-9, 260.3e-9]), windows)
+    read_figures.check_on_grid(np.array([260.3e-9, 100.25e-9]), windows)
+    for late in ([100.25e-9, 260.49e-9], [260.49e-9, 100.25e-9]):
+        with pytest.raises(read_figures.DataError):
+            read_figures.check_on_grid(np.array(late), windows)
+    with pytest.raises(read_figures.DataError):
+        read_figures.check_on_grid(np.array([180e-9]), windows)
+
+
+def test_reads_check_every_judged_edge_against_the_grid(tmp_path):
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0])
+    time, signals = read_figures.load(path)
+    # read cycles of the synthetic run have t_s at 60 ns + (2, 3, 4, 5, 8, 9, 10, 11) x 160 ns
+    judged = [60.0 + 160.0 * k for k in (2, 3, 4, 5, 8, 9, 10, 11)]
+    grid = tmp_path / "grid.spice"
+    write_grid(grid, [(t - 0.25, t + 0.25) for t in judged])
+    windows = read_figures.grid_windows(grid, "grid_test")
+    records = read_figures.reads(time, signals, VDD, 4, windows)
+    assert len(records) == 2
+    write_grid(grid, [(t - 0.25, t + 0.25) for t in judged[:-1]])
+    with pytest.raises(read_figures.DataError):
+        read_figures.reads(time, signals, VDD, 4, read_figures.grid_windows(grid, "grid_test"))
+
+
+def test_missing_or_garbled_grid_fails(tmp_path):
+    with pytest.raises(read_figures.DataError):
+        read_figures.grid_windows(tmp_path / "none.spice", "grid_test")
+    grid = tmp_path / "grid.spice"
+    write_grid(grid, [(100.0, 100.5)])
+    with pytest.raises(read_figures.DataError):
+        read_figures.grid_windows(grid, "other_grid")
+    grid.write_text(".subckt grid_test shift=0\nvgrid grid 0 pwl(0p 0 10xp 0.001)\n.ends\n")
+    with pytest.raises(read_figures.DataError):
+        read_figures.grid_windows(grid, "grid_test")
+    path = tmp_path / "run.dat"
+    write_run(path, [2.0, -2.0])
+    result = subprocess.run([sys.executable, str(SCRIPT), "detect_fast", str(path), "--cycles", "4",
+                             "--vdd", "1.8", "--grid", str(grid)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gain" not in result.stdout

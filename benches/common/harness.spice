@@ -27,12 +27,6 @@ vsh2 sh2_src 0 pulse(0 {vdd} {20n+shift} 50p 50p 4.95n 20n)
 vsh3 sh3_src 0 pulse(0 {vdd} {25n+shift} 50p 50p 4.95n 20n)
 vref_a ref_a 0 pulse(0 {vdd} {75n+shift-skew_a} 50p 50p 4.95n 160n)
 vref_b ref_b 0 pulse(0 {vdd} {75n+shift-skew_b} 50p 50p 4.95n 160n)
-* Time grid of 2 ps over the sampling window of every cycle. The solver's own steps near the two
-* sampling edges moved a +2 ps read by up to 25% at reltol 1e-4; with this grid the reads agree with
-* reltol 1e-5 (failure note on the sampling-window grid). The window, 80.05 to 80.55 ns of each
-* cycle, holds the sampling edges at every corner (80.40 ns at ss_n40C_1v62); its points fall 1 ps
-* off the sources' 5 ps edge grid so that no two breakpoints meet.
-.include $ROOT/benches/common/sampling_grid.spice
 vswitch select 0 pwl(0 0 {t_switch} 0 {t_switch+1n} 1)
 bref ref_src 0 v = v(ref_a) * (1 - v(select)) + v(ref_b) * v(select)
 

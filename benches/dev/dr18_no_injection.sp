@@ -4,6 +4,8 @@ dr18_no_injection: whole detector, fast, injection parked and no tone: the read 
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
+.include $ROOT/benches/common/sampling_grid.spice
+xgrid sampling_grid_fast
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -4,6 +4,8 @@ dr19_zero_no_tone: zero_fast without the input tone
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
+.include $ROOT/benches/common/sampling_grid.spice
+xgrid sampling_grid_fast
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

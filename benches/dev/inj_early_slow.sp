@@ -4,6 +4,8 @@ inj_early_slow: detect_slow with INJ 0.3 ns earlier against t_s
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
+.include $ROOT/benches/common/sampling_grid.spice
+xgrid sampling_grid_slow shift=0.3n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

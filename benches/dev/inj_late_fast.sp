@@ -4,6 +4,8 @@ inj_late_fast: detect_fast with INJ 0.3 ns later against t_s
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
+.include $ROOT/benches/common/sampling_grid.spice
+xgrid sampling_grid_fast shift=-0.3n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

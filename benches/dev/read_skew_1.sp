@@ -4,6 +4,8 @@ read_skew_1: whole detector, fast, reads at -1 ps and +1 ps with the tone
 .include $ROOT/benches/common/sequencer.spice
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
+.include $ROOT/benches/common/sampling_grid.spice
+xgrid sampling_grid_fast
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

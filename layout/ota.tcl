@@ -27,14 +27,24 @@ proc stack13 {x y} {
     via via2 $x $y 0.4
 }
 
-# channel tracks, metal2, from the PMOS side down
-set order {VDDA TAIL INP INN VOCM CS1 CS2 PBF PB FASTB FAST OUTP OUTN FP FN ZP ZN NB NBF CMC CY VSSA}
+# channel tracks, metal2, from the PMOS side down. FAST is the one net that
+# the testbench's copies share, so it runs between VDDA and FASTB, away from
+# every differential net. Shields (VDDA.1, VSSA.1, VSSA.2) keep the outputs off
+# the bias lines and give OUTP and OUTN the same neighbours. FP and FN, and ZP
+# and ZN, each share one track split at the axis.
+set order {VDDA FAST FASTB VDDA.1 TAIL INP INN VOCM CS1 CS2 PBF PB VSSA.1 OUTP OUTN VSSA.2
+    FP|FN ZP|ZN NB NBF CY CMC VSSA}
+set shields {VDDA.1 VSSA.1 VSSA.2}
 set pitch 0.6
 set ytop 0.0
 set i 0
-foreach net $order {
-    set track($net) [expr {$ytop - $i * $pitch}]
-    set span($net) {}
+set nets {}
+foreach entry $order {
+    foreach net [split $entry |] {
+        set track($net) [expr {$ytop - $i * $pitch}]
+        set span($net) {}
+        lappend nets $net
+    }
     incr i
 }
 set ybottom [expr {$ytop - ($i - 1) * $pitch}]
@@ -270,6 +280,13 @@ rect metal3 $left $rail_n1 $right $rail_n0
 foreach x [list [expr {$left + 0.5}] [expr {$right - 0.5}]] {
     riser VDDA $x $rail_p0
     riser VSSA $x $rail_n0
+    foreach shield $shields {
+        if {[string match VDDA* $shield]} {
+            riser $shield $x $rail_p0
+        } else {
+            riser $shield $x $rail_n0
+        }
+    }
 }
 foreach x $ring_taps {
     stack13 $x [expr {$cap_y - 3.4}]
@@ -277,7 +294,7 @@ foreach x $ring_taps {
 }
 
 # tracks
-foreach net $order {
+foreach net $nets {
     if {[llength $span($net)] == 0} continue
     set a [tcl::mathfunc::min {*}$span($net)]
     set b [tcl::mathfunc::max {*}$span($net)]

@@ -33,7 +33,7 @@ proc stack13 {x y} {
 # the bias lines and give OUTP and OUTN the same neighbours. FP and FN, and ZP
 # and ZN, each share one track split at the axis.
 set order {VDDA FAST FASTB VDDA.1 TAIL INP INN VOCM CS1 CS2 PBF PB VSSA.1 OUTP OUTN VSSA.2
-    FP|FN ZP|ZN NB NBF CY CMC VSSA}
+    FP|FN ZP|ZN NB NBF CMC CY VSSA}
 set shields {VDDA.1 VSSA.1 VSSA.2}
 set pitch 0.6
 set ytop 0.0

@@ -80,9 +80,24 @@ OTA before that change, when the slow corner's step did not reach the output.
 
 ## OTA
 
-The OTA (`layout/ota.tcl`, built by `make layout` into `build/layout/ota.gds`) is drawn from the kit's Magic PCells in two rows around one routing channel. The PMOS sit in a row above the channel and the NMOS hang below it, each device in its own guard ring. Every diffusion strip, gate and guard ring drops straight into the channel in metal1 and lands with a via on its net's metal2 track, so the fingers of one device are joined on their track. The Miller caps and nulling resistors form a third row under the NMOS and reach the channel in metal3. VDDA runs along the top and VSSA along the bottom, both in metal3, and each is strapped to its channel track at both ends. The block is 132.4 by 52.6 um (6958 um²).
+The OTA (`layout/ota.tcl`, built by `make layout` into `build/layout/ota.gds`) is drawn from the kit's Magic PCells in two rows around one routing channel. The PMOS sit in a row above the channel and the NMOS hang below it, each device in its own guard ring. Every diffusion strip, gate and guard ring drops straight into the channel in metal1 and lands with a via on its net's metal2 track, so the fingers of one device are joined on their track. The Miller caps and nulling resistors form a third row under the NMOS and reach the channel in metal3. VDDA runs along the top and VSSA along the bottom, both in metal3, and each is strapped to its channel track at both ends. The block is 132.4 by 53.2 um (7038 um²).
 
 Both rows are built outwards from one vertical axis. In the PMOS row the input pair MIP and MIN sit on either side of the axis, followed outwards by the clamps, the tails (MT1 on the left, MT2 on the right) and the output loads. The speed-select devices are at the left end of both rows and the CMFB sense pairs and their tails at the right end, with each sense pair in its own well on CS1 or CS2. In the NMOS row the first-stage loads sit on the axis (MLP3, MLP1, MLP2 to the left, their MLN copies to the right) with the drivers outside them and the CMFB diodes at the right end. The two caps and the two resistors are mirror images about the axis, and every track runs in the channel, so the two halves see the same wiring.
+
+The channel holds 23 metal2 tracks at a 0.6 um pitch. From the PMOS side down they are:
+
+| Track | Nets |
+|---|---|
+| 1 to 3 | VDDA, FAST, FASTB |
+| 4 | VDDA shield |
+| 5 to 12 | TAIL, INP, INN, VOCM, CS1, CS2, PBF, PB |
+| 13 | VSSA shield |
+| 14, 15 | OUTP, OUTN |
+| 16 | VSSA shield |
+| 17, 18 | FP and FN, ZP and ZN, each pair on one track split at the axis |
+| 19 to 23 | NB, NBF, CMC, CY, VSSA |
+
+FAST is the one net that a testbench with several OTA copies shares, so it runs at the top between VDDA and FASTB, well away from every differential net. Its gates at the left end reach it through metal1 drops that cross the P and N tracks alike, and it couples 161.3 aF to OUTP and 161.4 aF to OUTN. The outputs lie between two VSSA shields, so they have the same neighbours and stay off PB and PBF. FP and FN, and ZP and ZN, never cross the axis, so each pair shares one track and the two halves see the same neighbours. The shields are strapped to their rails at both ends of the channel. CMC runs between NBF and CY, and still crosses the block from MLP3 and MLN3 on the axis to the sense pairs at the right end (19.0 fF, 9.0 fF of it to VSSA).
 
 | Device | Drawn as |
 |---|---|
@@ -101,16 +116,25 @@ MT2 keeps its single 15 um finger because three 5 um fingers made the fast first
 
 ### Results
 
-`signoff run signoff/ota.toml -j 2` on 2026-12-21 ended SIGNOFF PASS in 2.6 minutes wall and 4.6 CPU-minutes.
+`signoff run signoff/ota.toml -j 2` on 2026-12-21 ended SIGNOFF PASS in 2.6 minutes wall and 4.5 CPU-minutes.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS | 40 devices and 10 ports match |
-| Wiring capacitance | 399.5 fF |
+| Wiring capacitance | 449.2 fF |
+
+The signoff row is pm_fast_deg. The same runs print every loop figure of `benches/ota_loop.sp` on the extracted OTA:
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| ota_loop.pm_fast_deg, extracted OTA (deg) | at least 60 | 81.3 | 81.4 | 80.9 |
+| pm_fast_deg (deg), signoff row | at least 60 | 81.3 | 81.6 | 81.0 |
+| pm_slow_deg (deg) | at least 60 | 80.3 | 80.3 | 79.9 |
+| pm_cm_fast_deg (deg) | at least 60 | 72.1 | 72.4 | 73.7 |
+| pm_cm_slow_deg (deg) | at least 60 | 75.0 | 78.5 | 75.5 |
+| dc_gain_fast_db / dc_gain_slow_db (dB) | | 67.4 / 67.0 | 68.1 / 66.8 | 65.4 / 66.5 |
+| gbw_fast_mhz / gbw_slow_mhz (MHz) | | 114 / 38 | 125 / 40 | 106 / 36 |
 
-The same runs print the other loop figures of `benches/ota_loop.sp` on the extracted OTA. The common-mode margins fall with the layout: pm_cm_fast_deg is 55.6, 43.6 and 84.7 deg and pm_cm_slow_deg is 67.2, 71.1 and 59.6 deg at tt, ss_n40C_1v62 and ff_125C_1v98. The schematic gave 78.9 and 76.6 deg at tt. The CMC net carries 18.4 fF of wiring (CY 12.2 fF), since it runs from the sense pairs at the right end to MLP3 and MLN3 on the axis.
+The schematic gives 78.9 / 76.6 deg of common-mode margin at tt in the same bench. Most of the drop comes from the wiring on the outputs, PB and PBF, and CMC. We cut the ss_n40C_1v62 deck down to its common-mode copies and reran it on the layout before the track change (2026-12-21). It gave 72.9 deg of fast common-mode margin, 80.3 deg with all of the OTA's extracted wiring removed, and 78.8, 76.9 and 75.9 deg with only the caps on OUTP and OUTN, on PB and PBF or on CMC removed.
+
+The common-mode figures of the first layout (55.6, 43.6 and 84.7 deg fast, 67.2, 71.1 and 59.6 deg slow) were not the OTA's own. The bench's copies shared FAST, which ran beside OUTP, and the differential copies' current injection reached the common-mode copies through it (failure note on the shared FAST line).

@@ -10,7 +10,12 @@ ota_loop: OTA loop gain through the choppers, both speeds, transfer and hold, bo
 .param cbus=3.02 cser=4.85 cout=6.92
 
 * one integrator with its own bias; rep and ref are open for the transfer cap
-.subckt integ oin_p oin_n cin_p cin_n aop aon rep ref fast chop vdda vddd
+* Every copy buffers its own FAST and CHOP. A buffer shared between copies coupled the large signal of
+* the differential copies into the common-mode ones through the drawn OTA's FAST wiring (failure note
+* on the shared FAST line).
+.subckt integ oin_p oin_n cin_p cin_n aop aon rep ref fast_level chop_level vdda vddd
+xbfast fast_level 0 0 vddd vddd fast sky130_fd_sc_hd__buf_1
+xbchop chop_level 0 0 vddd vddd chop sky130_fd_sc_hd__buf_1
 xbias iref 0 pb nb pb_inj nb_inj vocm vcm_b vdda 0 bias
 iref vdda iref 10u
 xota oin_p oin_n aop aon vocm fast pb nb vdda 0 ota
@@ -28,20 +33,16 @@ rdcn sum_n vcm_b 100Meg
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-xbfast vddd 0 0 vddd vddd fhi sky130_fd_sc_hd__buf_1
-xbslow 0 0 0 vddd vddd flo sky130_fd_sc_hd__buf_1
-xbc0 0 0 0 vddd vddd c0 sky130_fd_sc_hd__buf_1
-xbc1 vddd 0 0 vddd vddd c1 sky130_fd_sc_hd__buf_1
 
 * differential loops
-xdft0 dft0ip dft0in dft0cp dft0cn dft0op dft0on dft0rp dft0rf fhi c0 vdda vddd integ
-xdft1 dft1ip dft1in dft1cp dft1cn dft1op dft1on dft1rp dft1rf fhi c1 vdda vddd integ
-xdfh0 dfh0ip dfh0in dfh0cp dfh0cn dfh0op dfh0on dfh0rp dfh0rf fhi c0 vdda vddd integ
-xdfh1 dfh1ip dfh1in dfh1cp dfh1cn dfh1op dfh1on dfh1rp dfh1rf fhi c1 vdda vddd integ
-xdst0 dst0ip dst0in dst0cp dst0cn dst0op dst0on dst0rp dst0rf flo c0 vdda vddd integ
-xdst1 dst1ip dst1in dst1cp dst1cn dst1op dst1on dst1rp dst1rf flo c1 vdda vddd integ
-xdsh0 dsh0ip dsh0in dsh0cp dsh0cn dsh0op dsh0on dsh0rp dsh0rf flo c0 vdda vddd integ
-xdsh1 dsh1ip dsh1in dsh1cp dsh1cn dsh1op dsh1on dsh1rp dsh1rf flo c1 vdda vddd integ
+xdft0 dft0ip dft0in dft0cp dft0cn dft0op dft0on dft0rp dft0rf vddd 0 vdda vddd integ
+xdft1 dft1ip dft1in dft1cp dft1cn dft1op dft1on dft1rp dft1rf vddd vddd vdda vddd integ
+xdfh0 dfh0ip dfh0in dfh0cp dfh0cn dfh0op dfh0on dfh0rp dfh0rf vddd 0 vdda vddd integ
+xdfh1 dfh1ip dfh1in dfh1cp dfh1cn dfh1op dfh1on dfh1rp dfh1rf vddd vddd vdda vddd integ
+xdst0 dst0ip dst0in dst0cp dst0cn dst0op dst0on dst0rp dst0rf 0 0 vdda vddd integ
+xdst1 dst1ip dst1in dst1cp dst1cn dst1op dst1on dst1rp dst1rf 0 vddd vdda vddd integ
+xdsh0 dsh0ip dsh0in dsh0cp dsh0cn dsh0op dsh0on dsh0rp dsh0rf 0 0 vdda vddd integ
+xdsh1 dsh1ip dsh1in dsh1cp dsh1cn dsh1op dsh1on dsh1rp dsh1rf 0 vddd vdda vddd integ
 xsdft0 dft0rp dft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsdft1 dft1rp dft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsdst0 dst0rp dst0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
@@ -81,14 +82,14 @@ ixpdsh1 0 dsh1in dc 0 ac 0
 ixndsh1 0 dsh1ip dc 0 ac 0 180
 
 * common-mode loops: a = OTA outputs forced, b = CMC forced
-xaft0 aft0p aft0n aft0p aft0n aft0op aft0on aft0rp aft0rf fhi c0 vdda vddd integ
-xaft1 aft1p aft1n aft1p aft1n aft1op aft1on aft1rp aft1rf fhi c1 vdda vddd integ
-xafh0 afh0p afh0n afh0p afh0n afh0op afh0on afh0rp afh0rf fhi c0 vdda vddd integ
-xafh1 afh1p afh1n afh1p afh1n afh1op afh1on afh1rp afh1rf fhi c1 vdda vddd integ
-xast0 ast0p ast0n ast0p ast0n ast0op ast0on ast0rp ast0rf flo c0 vdda vddd integ
-xast1 ast1p ast1n ast1p ast1n ast1op ast1on ast1rp ast1rf flo c1 vdda vddd integ
-xash0 ash0p ash0n ash0p ash0n ash0op ash0on ash0rp ash0rf flo c0 vdda vddd integ
-xash1 ash1p ash1n ash1p ash1n ash1op ash1on ash1rp ash1rf flo c1 vdda vddd integ
+xaft0 aft0p aft0n aft0p aft0n aft0op aft0on aft0rp aft0rf vddd 0 vdda vddd integ
+xaft1 aft1p aft1n aft1p aft1n aft1op aft1on aft1rp aft1rf vddd vddd vdda vddd integ
+xafh0 afh0p afh0n afh0p afh0n afh0op afh0on afh0rp afh0rf vddd 0 vdda vddd integ
+xafh1 afh1p afh1n afh1p afh1n afh1op afh1on afh1rp afh1rf vddd vddd vdda vddd integ
+xast0 ast0p ast0n ast0p ast0n ast0op ast0on ast0rp ast0rf 0 0 vdda vddd integ
+xast1 ast1p ast1n ast1p ast1n ast1op ast1on ast1rp ast1rf 0 vddd vdda vddd integ
+xash0 ash0p ash0n ash0p ash0n ash0op ash0on ash0rp ash0rf 0 0 vdda vddd integ
+xash1 ash1p ash1n ash1p ash1n ash1op ash1on ash1rp ash1rf 0 vddd vdda vddd integ
 xsaft0 aft0rp aft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsaft1 aft1rp aft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsast0 ast0rp ast0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
@@ -118,14 +119,14 @@ vash1 ash1f 0 dc 0 ac 1
 cpash1 ash1f ash1op 1
 cnash1 ash1f ash1on 1
 
-xbft0 bft0p bft0n bft0p bft0n bft0op bft0on bft0rp bft0rf fhi c0 vdda vddd integ
-xbft1 bft1p bft1n bft1p bft1n bft1op bft1on bft1rp bft1rf fhi c1 vdda vddd integ
-xbfh0 bfh0p bfh0n bfh0p bfh0n bfh0op bfh0on bfh0rp bfh0rf fhi c0 vdda vddd integ
-xbfh1 bfh1p bfh1n bfh1p bfh1n bfh1op bfh1on bfh1rp bfh1rf fhi c1 vdda vddd integ
-xbst0 bst0p bst0n bst0p bst0n bst0op bst0on bst0rp bst0rf flo c0 vdda vddd integ
-xbst1 bst1p bst1n bst1p bst1n bst1op bst1on bst1rp bst1rf flo c1 vdda vddd integ
-xbsh0 bsh0p bsh0n bsh0p bsh0n bsh0op bsh0on bsh0rp bsh0rf flo c0 vdda vddd integ
-xbsh1 bsh1p bsh1n bsh1p bsh1n bsh1op bsh1on bsh1rp bsh1rf flo c1 vdda vddd integ
+xbft0 bft0p bft0n bft0p bft0n bft0op bft0on bft0rp bft0rf vddd 0 vdda vddd integ
+xbft1 bft1p bft1n bft1p bft1n bft1op bft1on bft1rp bft1rf vddd vddd vdda vddd integ
+xbfh0 bfh0p bfh0n bfh0p bfh0n bfh0op bfh0on bfh0rp bfh0rf vddd 0 vdda vddd integ
+xbfh1 bfh1p bfh1n bfh1p bfh1n bfh1op bfh1on bfh1rp bfh1rf vddd vddd vdda vddd integ
+xbst0 bst0p bst0n bst0p bst0n bst0op bst0on bst0rp bst0rf 0 0 vdda vddd integ
+xbst1 bst1p bst1n bst1p bst1n bst1op bst1on bst1rp bst1rf 0 vddd vdda vddd integ
+xbsh0 bsh0p bsh0n bsh0p bsh0n bsh0op bsh0on bsh0rp bsh0rf 0 0 vdda vddd integ
+xbsh1 bsh1p bsh1n bsh1p bsh1n bsh1op bsh1on bsh1rp bsh1rf 0 vddd vdda vddd integ
 xsbft0 bft0rp bft0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsbft1 bft1rp bft1rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1
 xsbst0 bst0rp bst0rf sky130_fd_pr__cap_mim_m3_1 W=cser L=cser MF=1 m=1

@@ -551,9 +551,14 @@ signoff/skewdet.toml unless a row says otherwise.
        (18.4 fF), and its common-mode margin falls to 55.6 deg at tt and 43.6 deg at ss_n40C_1v62
        (ota_loop on the extracted OTA, signoff/ota.toml), under the 60 deg of ota_cm_pm_fast.
      - serious
-     - Open: place the CMFB beside MLP3 and MLN3 or lower the CMC load; until then the whole circuit
-       simulates the OTA's schematic (pending row layout).
-     - ota_loop on the extracted OTA at three corners.
+     - Most of the loss was the bench: every copy in ota_loop shared one FAST buffer, and the drawn
+       FAST track coupled 2.19 fF to OUTP against 0.19 fF to OUTN, so the differential copies' large
+       signal reached the common-mode copies. FAST now runs between VDDA and FASTB with equal
+       coupling to both outputs, and every copy in the bench buffers its own FAST and CHOP (failure
+       note on the shared FAST line).
+     - ota_loop on the extracted OTA at three corners: common-mode margins 73.4 to 74.4 deg fast and
+       74.8 to 78.3 deg slow (`signoff sim` on a copy of signoff/skewdet.toml with the OTA drawn,
+       2026-12-21); the schematic's figures are unchanged by the bench change.
    * - F5
      - The fast first stage's current balance has little room at ff_125C_1v98: drawing MT2 as three
        5 um fingers (an exact 3:1 copy of the PB diode) let the pair's current exceed what the
@@ -570,3 +575,12 @@ signoff/skewdet.toml unless a row says otherwise.
      - minor
      - Open (pending row int_caps-cf-fringe).
      - detect_fast at tt with int_caps extracted.
+   * - F7
+     - With the drawn OTA in the whole detector's configuration, int_step settles to 0.1% in 67.6 ns
+       at tt, 59.9 ns at ss_n40C_1v62 and 97.5 ns at ff_125C_1v98, against 80 ns (schematic OTA:
+       54.4, 48.9 and 61.5 ns).
+     - serious
+     - Open: find the extracted parasitics that slow the step; until then the whole circuit
+       simulates the OTA's schematic (pending row layout).
+     - int_step with the OTA and int_caps drawn at three corners (`signoff sim` on a copy of
+       signoff/skewdet.toml, 2026-12-21).

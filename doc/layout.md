@@ -138,3 +138,14 @@ The signoff row is pm_fast_deg. The same runs print every loop figure of `benche
 The schematic gives 78.9 / 76.6 deg of common-mode margin at tt in the same bench. Most of the drop comes from the wiring on the outputs, PB and PBF, and CMC. We cut the ss_n40C_1v62 deck down to its common-mode copies and reran it on the layout before the track change (2026-12-21). It gave 72.9 deg of fast common-mode margin, 80.3 deg with all of the OTA's extracted wiring removed, and 78.8, 76.9 and 75.9 deg with only the caps on OUTP and OUTN, on PB and PBF or on CMC removed.
 
 The common-mode figures of the first layout (55.6, 43.6 and 84.7 deg fast, 67.2, 71.1 and 59.6 deg slow) were not the OTA's own. The bench's copies shared FAST, which ran beside OUTP, and the differential copies' current injection reached the common-mode copies through it (failure note on the shared FAST line).
+
+Since then every copy in `benches/ota_loop.sp` buffers its own FAST and CHOP. With that bench the
+extracted OTA gives 73.4, 73.8 and 74.4 deg of fast common-mode margin and 74.8, 78.3 and 75.3 deg
+slow at tt, ss_n40C_1v62 and ff_125C_1v98, with pm_fast_deg 81.4, 81.6 and 80.9 deg (`signoff sim`
+on a copy of `signoff/skewdet.toml` with a `layout` key for the OTA, 2026-12-21). The schematic's
+figures did not move with the bench change.
+
+The drawn OTA does not yet replace the schematic in the whole detector. In the same copy, with
+int_caps and the OTA both drawn, `benches/int_step.sp` settles to 0.1% in 67.6, 59.9 and 97.5 ns at
+tt, ss_n40C_1v62 and ff_125C_1v98, against at most 80 ns, where the OTA's schematic gives 54.4, 48.9
+and 61.5 ns.

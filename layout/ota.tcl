@@ -32,9 +32,12 @@ proc stack13 {x y} {
 # every differential net. Shields (VDDA.1, VSSA.1, VSSA.2) keep the outputs off
 # the bias lines and give OUTP and OUTN the same neighbours. FP and FN, and ZP
 # and ZN, each share one track split at the axis.
-set order {VDDA FAST FASTB VDDA.1 TAIL INP INN VOCM CS1 CS2 PBF PB VSSA.1 OUTP OUTN VSSA.2
-    FP|FN ZP|ZN NB NBF CMC CY VSSA}
-set shields {VDDA.1 VSSA.1 VSSA.2}
+# INP and INN lie between two VDDA shields, off VOCM and TAIL. After a step
+# the inputs' common mode moves, held only by the integrator's caps, and any
+# coupling that INP and INN do not share turns that move into an output error.
+set order {VDDA FAST FASTB VDDA.1 TAIL VDDA.2 INP INN VDDA.3 VOCM CS1 CS2 PBF PB VSSA.1
+    OUTP OUTN VSSA.2 FP|FN ZP|ZN NB NBF CMC CY VSSA}
+set shields {VDDA.1 VDDA.2 VDDA.3 VSSA.1 VSSA.2}
 set pitch 0.6
 set ytop 0.0
 set i 0
@@ -79,8 +82,8 @@ proc riser {net x yfrom} {
 # one transistor: kit PCell, w a finger, gate net, nets of the even and odd
 # diffusion strips, body net. PMOS sit on the channel's top edge, NMOS hang
 # from its bottom edge. Every strip, the gate and the guard ring drop in metal1
-# to the channel.
-proc mos {name model w l nf gate even odd body x} {
+# to the channel. A flipped device takes its gate out on the left.
+proc mos {name model w l nf gate even odd body x {flip 0}} {
     global yp yn
     set pmos [string match *pfet* $model]
     if {$pmos} {
@@ -103,6 +106,13 @@ proc mos {name model w l nf gate even odd body x} {
         select clear
         set y0 [expr {$yn - $height}]
     }
+    if {$flip} {
+        select cell $name
+        set before [box values]
+        sideways
+        if {[box values] ne $before} { error "$name moved when flipped" }
+        select clear
+    }
     set x1 [expr {$x + $width}]
     set y1 [expr {$y0 + $height}]
     global extent
@@ -111,7 +121,7 @@ proc mos {name model w l nf gate even odd body x} {
     set fp [expr {$l + 0.29}]
     set pad [expr {max($l / 2.0 - 0.02, 0.145)}]
 
-    # gate pads joined and taken out past the ring's right side
+    # gate pads joined and taken out past the ring's side
     if {$pmos} {
         set gb0 [expr {$y1 - 0.63}]
         set gb1 [expr {$y1 - 0.40}]
@@ -124,8 +134,13 @@ proc mos {name model w l nf gate even odd body x} {
         set sfrom [expr {$y1 - 0.5}]
     }
     set gx0 [expr {$cx + (0.5 - $nf / 2.0) * $fp - $pad}]
-    rect metal1 $gx0 $gb0 [expr {$x1 + 0.53}] $gb1
-    drop $gate [expr {$x1 + 0.415}] [expr {($gb0 + $gb1) / 2.0}]
+    if {$flip} {
+        rect metal1 [expr {$x - 0.53}] $gb0 [expr {2 * $cx - $gx0}] $gb1
+        drop $gate [expr {$x - 0.415}] [expr {($gb0 + $gb1) / 2.0}]
+    } else {
+        rect metal1 $gx0 $gb0 [expr {$x1 + 0.53}] $gb1
+        drop $gate [expr {$x1 + 0.415}] [expr {($gb0 + $gb1) / 2.0}]
+    }
 
     # diffusion strips
     for {set k 0} {$k <= $nf} {incr k} {
@@ -134,22 +149,23 @@ proc mos {name model w l nf gate even odd body x} {
     }
 
     # guard ring
-    drop $body $x [expr {$pmos ? $y0 + 0.3 : $y1 - 0.3}]
+    drop $body [expr {$flip ? $x1 : $x}] [expr {$pmos ? $y0 + 0.3 : $y1 - 0.3}]
     return $x1
 }
 
 # a row of devices from x outwards, dir +1 to the right, -1 to the left
 proc row {dir x gap devices} {
     foreach d $devices {
-        lassign $d name model w l nf gate even odd body
+        lassign $d name model w l nf gate even odd body flip
+        if {$flip eq ""} { set flip 0 }
         set fp [expr {$l + 0.29}]
         if {$dir > 0} {
-            set x [mos $name $model $w $l $nf $gate $even $odd $body $x]
+            set x [mos $name $model $w $l $nf $gate $even $odd $body $x $flip]
             set x [expr {$x + $gap}]
         } else {
             # place at a trial spot to learn the width, then at its own
             set est [expr {$nf * $fp + 1.14}]
-            set x1 [mos $name $model $w $l $nf $gate $even $odd $body [expr {$x - $est}]]
+            set x1 [mos $name $model $w $l $nf $gate $even $odd $body [expr {$x - $est}] $flip]
             if {abs($x1 - $x) > 0.001} {
                 error "width estimate of $name is off by [expr {$x1 - $x}] um"
             }
@@ -166,9 +182,11 @@ set extent {}
 # one 15 um finger: drawn as three 5 um fingers it gave a larger tail current at
 # ff_125C_1v98, where the CMFB then lost the output common mode (84 mV).
 # The other wide devices are fingered, and their parallel fingers merge in LVS.
+# MIN is flipped, so the pair is a mirror image about the axis and both gates
+# leave toward it.
 set gap_p 1.9
 set xr [row 1 [expr {$gap_p / 2.0}] $gap_p {
-    {MIN  pfet_01v8_lvt 5    1   6 INN  TAIL FN   VDDA}
+    {MIN  pfet_01v8_lvt 5    1   6 INN  TAIL FN   VDDA 1}
     {MCL2 pfet_01v8_lvt 2    1   1 VOCM TAIL FN   VDDA}
     {MT2  pfet_01v8     15   1   1 PBF  VDDA TAIL VDDA}
     {MON1 pfet_01v8     5    1   2 PB   VDDA OUTN VDDA}
@@ -293,12 +311,19 @@ foreach x $ring_taps {
     rect metal3 [expr {$x - 0.15}] $rail_n0 [expr {$x + 0.15}] [expr {$cap_y - 3.4}]
 }
 
+# The input tracks stop at the pair, where their ports are labelled, since
+# their wiring slows the integrator's step. Both share one span, so a drop
+# that crosses one crosses the other.
+set pair [concat $span(INP) $span(INN)]
+set span(INP) $pair
+set span(INN) $pair
+
 # tracks
 foreach net $nets {
     if {[llength $span($net)] == 0} continue
     set a [tcl::mathfunc::min {*}$span($net)]
     set b [tcl::mathfunc::max {*}$span($net)]
-    if {$net in {INP INN OUTP OUTN VOCM FAST PB NB}} { set a [expr {$left + 0.2}] }
+    if {$net in {OUTP OUTN VOCM FAST PB NB}} { set a [expr {$left + 0.2}] }
     rect metal2 [expr {$a - 0.3}] [expr {$track($net) - 0.2}] [expr {$b + 0.3}] [expr {$track($net) + 0.2}]
 }
 
@@ -325,6 +350,7 @@ foreach p $verticals {
 set index 1
 foreach net {INP INN OUTP OUTN VOCM FAST PB NB} {
     set x [expr {$left + 0.2}]
+    if {$net in {INP INN}} { set x [expr {[tcl::mathfunc::min {*}$pair] - 0.3}] }
     box [g $x]um [g [expr {$track($net) - 0.15}]]um [g [expr {$x + 0.3}]]um [g [expr {$track($net) + 0.15}]]um
     label $net c metal2
     port make $index

@@ -146,7 +146,7 @@ is `doc/design_review.rst`.
 | Layout | |
 |---|---|
 | int_caps, 56.2 x 20.8 um | ![int_caps](doc/img/int_caps.png) |
-| OTA, 132.4 x 52.6 um | ![ota](doc/img/ota.png) |
+| OTA, 132.4 x 54.4 um | ![ota](doc/img/ota.png) |
 
 The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout).
 

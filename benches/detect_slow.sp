@@ -1,4 +1,8 @@
 detect_slow: whole detector, slow setting, reads at +2 ps and -2 ps
+* reltol 1e-3, the longest bench of sign-off: the gain is a difference of two reads and moves by under
+* 1% against 3e-4, while the reads' common offset moves by about 0.15 mV (failure note on the CI time
+* at landing).
+.option reltol=1e-3
 .include $ROOT/spice/skewdet.spice
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice

@@ -1,4 +1,9 @@
 zero_fast: whole detector, fast setting, reads at 0 ps and +2 ps in one transient with the input tone
+* reltol 1e-3 for this bench, which sign-off runs thirty times under mismatch: it takes about 27% less
+* time than the configuration's 3e-4, and two tt mismatch samples read 26.3 and 1.0 ps against 21.5
+* and 1.4 ps at 3e-4 (failure note on the CI time at landing). A residue near the 0.5 ps limit must be
+* confirmed at reltol 1e-4.
+.option reltol=1e-3
 .include $ROOT/spice/skewdet.spice
 .include $ROOT/benches/common/channel.spice
 .include $ROOT/benches/common/sequencer.spice

@@ -580,7 +580,10 @@ signoff/skewdet.toml unless a row says otherwise.
        at tt, 59.9 ns at ss_n40C_1v62 and 97.5 ns at ff_125C_1v98, against 80 ns (schematic OTA:
        54.4, 48.9 and 61.5 ns).
      - serious
-     - Open: find the extracted parasitics that slow the step; until then the whole circuit
-       simulates the OTA's schematic (pending row layout).
-     - int_step with the OTA and int_caps drawn at three corners (`signoff sim` on a copy of
-       signoff/skewdet.toml, 2026-12-21).
+     - INN ran beside VOCM (7.44 fF against 0.06 fF on INP), so the inputs' common-mode drift after
+       the step reached the output as a differential tail, and both input tracks ran the width of
+       the block. The input tracks now stop at the pair between two VDDA shields (failure note on
+       the input wiring). The whole detector now simulates the drawn OTA.
+     - int_step with the OTA and int_caps drawn: 61.7, 55.4 and 70.0 ns at tt, ss_n40C_1v62 and
+       ff_125C_1v98 (`signoff sim` on a copy of signoff/skewdet.toml with the OTA drawn, 2026-12-21);
+       every whole-circuit row in the clean-clone CI run named in the README.

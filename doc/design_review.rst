@@ -587,3 +587,25 @@ signoff/skewdet.toml unless a row says otherwise.
      - int_step with the OTA and int_caps drawn: 61.7, 55.4 and 70.0 ns at tt, ss_n40C_1v62 and
        ff_125C_1v98 (`signoff sim` on a copy of signoff/skewdet.toml with the OTA drawn, 2026-12-21);
        every whole-circuit row in the clean-clone CI run named in the README.
+   * - F8
+     - Under mismatch the zero-skew residue is tens of ps (1.29 to 49.2 ps at tt in the CI of
+       58457a3). Switching off the mismatch of one part at a time on two tt samples (21.5 and
+       1.36 ps with all of it) left 23.3/1.04 ps without the OTA's, 20.9/1.19 without sw_array's,
+       19.7/1.14 without inj_net's and 26.4/3.28 without the bench's, but 0.40/0.57 ps without any
+       mismatch inside the IP. The residue therefore comes from int_caps, the bias cell or the
+       phase buffers; POL and CHOP toggle together, so switch-charge mismatch in the polarity
+       switches or choppers would add up like the signal.
+     - serious
+     - Open: find the part by switching its mismatch on alone, then make its charge alternate
+       against the signal (for example CHOP on a pattern that is not in step with POL) or match it.
+     - zero_fast at tt, seeds 1 and 2, with `.param mismatch_factor=0` in one subcircuit of a copy
+       (`doc/attempts/zero_skew.md`, 2026-12-21).
+   * - F9
+     - The planted OTA fault shrinks the Miller caps in cells/ota.sch. Once the whole detector
+       simulated the drawn OTA, the patched schematic no longer reached any of its benches, and the
+       clean-clone CI of c2e21e5 ended SIGNOFF FAIL on that fault alone.
+     - serious (for sign-off)
+     - The fault belongs to signoff/ota.toml, where LVS of the drawn OTA against the patched
+       schematic fails; the detector's extra typical-corner row that served the fault is gone.
+     - `signoff run signoff/ota.toml -j 4` on a copy of the project, 2026-12-21: SIGNOFF PASS with
+       the fault caught.

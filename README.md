@@ -95,53 +95,56 @@ no settling.
 
 ## Results
 
-The detector is judged on the schematic with estimated wire loads, except int_caps, which is
-simulated from its extracted layout. int_caps and the OTA are drawn and pass DRC and LVS in their
-own configurations (`doc/layout.md`). The figures come from a whole `.ci/run` on a clean clone of
-commit 58457a3 (HOME empty, shared/ beside it, 8 cores, nothing else running; reltol 3e-4, chgtol
-1e-15, KLU and the 2 ps sampling-window grid; disturb at reltol 1e-4), 2026-12-21, which ended
-SIGNOFF PASS for int_caps and the OTA and SIGNOFF OPEN for skewdet, exit 0, after 135.9 minutes and
-1024 CPU-minutes. The zero_fast figures without mismatch and the detect_slow reads are single runs
-of `signoff sim signoff/skewdet.toml BENCH --corner C --samples 0` on the same circuit. Rows marked
-(dev) are single runs at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
+The detector is judged on the schematic with estimated wire loads, except int_caps and the OTA,
+which are simulated from their extracted layouts. Both pass DRC and LVS in their own configurations
+(`doc/layout.md`); sw_array is not drawn yet. The figures come from a whole `.ci/run` on a clean
+clone of commit c2e21e5 (HOME empty, shared/ beside it, 8 cores; reltol 3e-4, chgtol 1e-15 and KLU,
+with zero_fast and detect_slow at reltol 1e-3 and disturb at 1e-4; the 2 ps grid over the judged
+sampling windows), 2026-12-21. It ended SIGNOFF PASS for int_caps and the OTA and SIGNOFF FAIL for
+skewdet, exit 1: every spec miss was on the pending list, but the planted OTA fault was no longer
+caught, because it changes the OTA's schematic, which the detector no longer simulates. That fault
+now belongs to `signoff/ota.toml`, whose LVS catches it (run named below the tables). The run took
+105.5 minutes and 749 CPU-minutes, with one development run sharing the machine for its last 25
+minutes. Rows marked (dev) are single
+runs at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0910 | 0.0637 | 0.1008 |
-| detect_fast.sign_ok | 1 | 1 (+0.761 mV at +2 ps, -0.652 mV at -2 ps) | 1 (+0.300, -0.828 mV) | 1 (+0.652, -0.907 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 186 | | |
-| detect_fast.sum_cm_drift_mv (plan: 30) | | 20.6 | 26.9 | 15.4 |
-| detect_slow.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0876 | 0.0625 | 0.0943 |
-| detect_slow reads at +2 and -2 ps | | +0.404, -0.276 mV | +0.219, -0.334 mV | +0.508, -0.222 mV |
-| detect_slow.idd_ua | at most 130 (stretch) | 91.4 | | |
-| zero_fast.residue_ps without mismatch | | 0.168 | 1.02 | 0.318 |
-| zero_fast.residue_ps over ten samples | at most 0.5 | 1.29 to 49.2 ps | 0.569 to 47.8 ps | 0.747 to 48.7 ps |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0909 | 0.0641 | 0.0996 |
+| detect_fast.sign_ok | 1 | 1 (+0.690 mV at +2 ps, -0.721 mV at -2 ps) | 1 (+0.251, -0.883 mV) | 1 (+0.550, -0.991 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 198 | | |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 21.0 | 27.3 | 16.2 |
+| detect_slow.gain (mV/ps/cycle), reltol 1e-3 | at least 0.05, within 40% of tt | 0.0887 | 0.0635 | 0.0982 |
+| detect_slow reads at +2 and -2 ps, reltol 1e-3 | | +0.422, -0.357 mV | +0.223, -0.371 mV | +0.468, -0.339 mV |
+| detect_slow.idd_ua | at most 130 (stretch) | 93.8 | | |
+| zero_fast.residue_ps without mismatch, OTA schematic, reltol 3e-4 | | 0.170 | 1.01 | 0.293 |
+| zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 4.87 to 45.3 ps | 1.09 to 60.6 ps | 2.68 to 49.7 ps |
 | reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
 | gain over the INJ sweep of +-0.3 ns (dev, before the changes above) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
-| disturb.dv_held_mv over ten samples | at most 0.4 | 0.726 to 0.835 mV; 0.769 (dev, no mismatch) | 63.8 to 67.4 mV | 1.12 to 1.30 mV |
-| ota_loop.pm_fast_deg / pm_slow_deg | at least 60 | 80.2 / 79.0 | 80.7 / 78.8 | 79.8 / 78.4 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 78.9 / 76.6 | 79.5 / 79.0 | 80.0 / 77.4 |
-| ota_loop.dc_gain_fast_db / slow (plan: 80) | | 69.3 / 68.3 | 70.0 / 68.3 | 67.8 / 68.1 |
-| int_step.settle_ns | at most 80 | 54.4 | 48.9 | 61.5 |
+| disturb.dv_held_mv over ten samples | at most 0.4 | 0.731 to 0.849 mV; 0.757 (no mismatch) | 64.8 to 67.4 mV | 1.12 to 1.23 mV |
+| ota_loop.pm_fast_deg / pm_slow_deg, OTA drawn | at least 60 | 80.5 / 79.5 | 80.8 / 79.6 | 79.9 / 78.8 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg, OTA drawn | at least 60 | 73.4 / 74.8 | 73.8 / 78.4 | 74.3 / 75.2 |
+| ota_loop.dc_gain_fast_db / slow, OTA drawn (plan: 80) | | 67.4 / 67.0 | 68.1 / 66.8 | 65.3 / 66.5 |
+| int_step.settle_ns, OTA and int_caps drawn | at most 80 | 61.7 | 55.4 | 70.0 |
 | startup.settle_us | at most 2 | 0.96 | 1.18 | 0.78 |
-| ota_loop.pm_fast_deg, extracted OTA (signoff/ota.toml) | at least 60 | 81.3 | 81.4 | 80.9 |
-| int_step.settle_ns, extracted int_caps (signoff/int_caps.toml) | at most 80 | 55.2 | 49.8 | 61.8 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
-The detector reads the right sign at all three corners, with a fast gain of 0.064 to 0.101
-mV/ps/cycle and a slow one of 0.063 to 0.094, both about 30% under typical at the slow corner. The slow corner works since the OTA's input pair
-moved to low-threshold devices (failure note on the input pair at the slow corner) and the
-sampling-window grid moved to cover that corner's sampling edges (failure note on the grid window
-at the slow corner). With int_caps extracted the gain at tt is 0.091 against 0.097 on the
-schematic, since Magic finds 2.85 fF beside each Cf. Without mismatch the zero-skew read is 0.17 ps
-at tt and 1.0 ps at the slow corner. Under mismatch the zero-skew reads are still several ps to
-tens of ps, so the mismatch terms of the review tables (rows C and E of `doc/design_review.rst`)
-are the next work, and the disturbance of the channels' held samples is over its limit at every
-corner. The crossed corners of temperature, supply and passives were run outside CI
-(`doc/attempts/crossings.md`). Every open item is listed with its figures in `signoff/pending`,
-which CI prints. How the design got here is in `doc/failures/`, and the review table with its runs
-is `doc/design_review.rst`.
+The zero_fast figures without mismatch are single runs of `signoff sim signoff/skewdet.toml
+zero_fast --corner C --samples 0` on the circuit just before the OTA was drawn in, and the disturb
+figure without mismatch is the same kind of run of disturb at tt. After the fault moved,
+`signoff run signoff/ota.toml -j 4` on a copy of the project (2026-12-21) ended SIGNOFF PASS with the
+fault caught by LVS.
+
+The detector reads the right sign at all three corners, with a fast gain of 0.064 to 0.100
+mV/ps/cycle and a slow one of 0.063 to 0.098, both about 30% under typical at the slow corner. Under
+mismatch the zero-skew reads are still several ps to tens of ps. Switching the mismatch off block by
+block showed that it comes from inside the IP but from none of the OTA, sw_array and inj_net alone,
+which leaves int_caps, the bias cell and the phase buffers (`doc/attempts/zero_skew.md`, review row
+F8). The disturbance of the channels' held samples is over its limit at every corner. The crossed
+corners of temperature, supply and passives were run outside CI (`doc/attempts/crossings.md`).
+Every open item is listed with its figures in `signoff/pending`, which CI prints. How the design got
+here is in `doc/failures/`, and the review table with its runs is `doc/design_review.rst`.
 
 | Layout | |
 |---|---|
@@ -152,34 +155,30 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast | 18.2 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` on this commit's circuit, 2026-12-21, eight to twelve runs sharing the 8 cores |
-| zero_fast (one sample) | 20.1 | as above, zero_fast |
-| detect_fast before the grid window and int_caps changes | 16.6 | `/usr/bin/time signoff sim` on a copy of `signoff/skewdet.toml` with the sign-off options (reltol 3e-4), `detect_fast --corner tt --samples 0`, 2026-12-20, six to eight runs sharing the 8 cores |
-| zero_fast (one sample), before those changes | 14.3 | as above, zero_fast |
-| detect_fast at reltol 1e-4 | 22.9 | as above with reltol 1e-4, the options before the failure note on the CI time-out |
-| zero_fast at reltol 1e-4 | 22.9 | as above |
-| detect_slow | 54 | the clean-clone CI run of 908632d, eleven runs sharing the 8 cores (wall time of a one-thread run) |
-| detect_slow at reltol 1e-4 | 63.8 | the clean-clone CI run of 1cdd98b, eight runs sharing the 8 cores (wall time of a one-thread run, which used its core throughout) |
-| disturb (one sample) | 5.5 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0`, 2026-12-20, six runs sharing the 8 cores (the deck keeps reltol 1e-4) |
-| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4 |
+| detect_fast (reltol 3e-4) | 17.0 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` on a copy of the project with the grid on the judged cycles, just before the OTA was drawn in, 2026-12-21, 15 to 19 runs sharing the 8 cores |
+| zero_fast, one sample (reltol 1e-3) | 12.4 | as above with the deck at reltol 1e-3, zero_fast |
+| zero_fast, one sample, at reltol 3e-4 | 16.9 | as detect_fast above, zero_fast |
+| detect_slow (reltol 1e-3) | 28.0 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_slow --corner tt --samples 0` on commit c2e21e5, 2026-12-21, sharing the machine with the clean-clone CI run |
+| detect_slow at reltol 3e-4 | 39.1 | as detect_fast above, detect_slow |
+| disturb, one sample (reltol 1e-4, steps up to 1 ns) | 6.3 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0` on a copy with the 1 ns step, 2026-12-21, about ten runs sharing the 8 cores (7.0 with 0.1 ns steps in the same conditions) |
+| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4, OTA schematic |
 | int_step | 0.25 | as above, int_step |
 | startup | 0.08 | as above, startup |
 | seq_tb, seq_reset | 0.02 each | as above |
 | signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 3.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1`, 2026-12-21, shared machine |
-| signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 5.1 | `/usr/bin/time signoff run signoff/ota.toml -j 1`, 2026-12-21, shared machine |
-| whole `.ci/run` | 1024 CPU-minutes, 135.9 minutes wall | the clean-clone run of 58457a3 described under Results, 8 cores, nothing else running |
-| whole `.ci/run` before the slow corner worked | 925 CPU-minutes, 134.8 minutes wall | the clean-clone run of 908632d, 8 cores shared with up to seven development runs for its first 70 minutes |
+| signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 4.8 | `signoff run signoff/ota.toml -j 2`, 2026-12-21, shared machine, before the planted fault moved there |
+| whole `.ci/run` | 749 CPU-minutes, 105.5 minutes wall | the clean-clone run of c2e21e5 described under Results, 8 cores, with a sw_array layout run on two cores for its first 35 minutes and one detect_slow run for its last 25 |
+| whole `.ci/run` before the changes of the failure note on the CI time at landing | 1024 CPU-minutes, 135.9 minutes wall | the clean-clone run of 58457a3, 8 cores, nothing else running |
 
-The CPU minutes depend on the load: the first 480 ns of detect_fast (`signoff sim benches/dev/cpu.toml
-profile_fast --corner tt --samples 0`, reltol 1e-4, 2026-12-20) took 240 CPU-seconds alone on the
-machine and 314 with seven other runs. The solver's steps are set by truncation error in the 0.6 ns
-after each channel clock edge (about 110 time points a 5 ns slot), and of the 605 MOSFETs the IP has
-456 (124 of them in its 26 kit phase buffers) and the bench 149. The CI of commit 1cdd98b did not
-finish within its 120 minutes; sign-off now runs at reltol 3e-4, which keeps the reads' offset
-without mismatch within 0.06 ps of a reltol 1e-5 run but moves a zero_fast residue under mismatch
-by up to 0.84 ps, so that row cannot be judged met at this setting (failure note on the CI time-out). A whole-circuit fast run still
-costs 15 to 20 CPU-minutes and CI makes about 41 of them besides 30 disturb samples of about 5.5,
-so the whole CI stays well over 200 CPU-minutes (pending row ci-time).
+The solver's steps are set by truncation error in the 0.6 ns after each channel clock edge (about
+110 time points a 5 ns slot), and of the 605 MOSFETs the IP has 456 (124 of them in its 26 kit
+phase buffers) and the bench 149. No single part of the bench or the co-simulation dominates
+(`doc/attempts/ci_time.md`). CI ran past its 120 minutes at 1024 CPU-minutes, so the grid now covers
+only the judged cycles, disturb steps up to 1 ns between edges, and zero_fast and detect_slow run at
+reltol 1e-3, which leaves their gains within 1% but moves a zero_fast residue under mismatch by up
+to about a quarter (failure note on the CI time at landing). A residue near its limit must be
+confirmed at reltol 1e-4. The whole CI stays several times over 200 CPU-minutes (pending row
+ci-time).
 
 ## Tools
 

@@ -9,10 +9,7 @@ detect_slow: whole detector, slow setting, reads at +2 ps and -2 ps
 .include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/initial.spice
 
-* Time grid of 2 ps over the sampling window of every judged cycle. The solver's own steps near the
-* two sampling edges moved a +2 ps read by up to 25% at reltol 1e-4; with the grid the reads agree
-* with reltol 1e-5 (failure notes on the sampling-window grid and on its window at the slow corner).
-* read_figures checks that every judged sampling edge falls inside a window.
+* sampling-window time grid
 .include $ROOT/benches/common/sampling_grid.spice
 xgrid sampling_grid_slow
 

@@ -33,9 +33,10 @@ xck3 phis3 phi_sh3 VDDD 0 clock_driver_light
 
 * phases of channel 0 and the reference: EN and ISO from t_s - 15 ns to t_s + 10 ns, INJ at
 * t_s - 2.5 ns, JOIN and XFR from t_s + 5 ns; the cells' phases start at t_cells
-* INJ and INJ_EN leave the sequencer through 200 ohm and pass the bench's and2 and the IP's buf_1.
-* The sequencer's INJ edge is 2.468 ns ahead of the channel clock's source edge in the whole
-* circuit, so the source here starts 27 ps after t_first.
+* INJ and INJ_EN leave the sequencer through 200 ohm and pass the bench's and2 and the IP's buf_1,
+* and INJ also the channel's clock driver, as in the whole circuit. The sequencer's INJ edge is
+* 2.468 ns ahead of the channel clock's source edge there, so the source here starts 27 ps after
+* t_first.
 vinj injs 0 pulse(0 {vdd} {t_first+27p} 60p 60p {cycle-60p} {2*cycle})
 vinjen injens 0 pwl(0 0 {t_en} 0 {t_en+60p} {vdd*inj_on})
 rinj injs injs_r 200
@@ -45,7 +46,8 @@ xginjen injens_r VDDD 0 0 VDDD VDDD injens_g sky130_fd_sc_hd__and2_1
 vcells cells_run 0 pwl(0 0 {t_cells} 0 {t_cells+50p} {vdd*cells_on})
 ven ens 0 pulse(0 {vdd} 25n 50p 50p 24.95n {cycle})
 vxfr xfrs 0 pulse(0 {vdd} 45n 50p 50p {xfr_len-50p} {cycle})
-xbinj injs_g 0 0 VDDD VDDD inj sky130_fd_sc_hd__buf_1
+xcinj injs_g injs_c VDDD 0 clock_driver
+xbinj injs_c 0 0 VDDD VDDD inj sky130_fd_sc_hd__buf_1
 xbinjen injens_g 0 0 VDDD VDDD inj_en sky130_fd_sc_hd__buf_1
 xgen ens cells_run 0 0 VDDD VDDD en sky130_fd_sc_hd__and2_1
 xgiso ens cells_run 0 0 VDDD VDDD iso sky130_fd_sc_hd__and2_2

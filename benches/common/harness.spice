@@ -55,7 +55,10 @@ xseq clk rst_n VDDD fast_net VDDD 0 phi_sh0 inj_seq inj_en_seq en0 EN_CH en2 en3
 + pol chop rst READ ref_win fast_latched VDDD 0 sequencer_cosim
 vfast fast_net 0 {fast*vdd}
 vinject inject_en 0 {inject*vdd}
-xgi inj_seq inject_en 0 0 VDDD VDDD inj sky130_fd_sc_hd__and2_1
+* INJ passes the same and2 and clock driver as the channel's clock, so that at the IP's pins it
+* toggles 2.5 ns before PHI_SH falls, as the timing table has it.
+xgi inj_seq inject_en 0 0 VDDD VDDD inj_g sky130_fd_sc_hd__and2_1
+xdi inj_g inj VDDD 0 clock_driver
 xge inj_en_seq inject_en 0 0 VDDD VDDD inj_en sky130_fd_sc_hd__and2_1
 
 xdut inp inn vinp vinn vcm_in iref phi_sh0 PHI_CH phi_sh2 phi_sh3 PHI_REF

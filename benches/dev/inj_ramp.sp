@@ -35,6 +35,9 @@ let steepest = vector(ncyc)
 let step_tap = vector(ncyc)
 let step_vin = vector(ncyc)
 let ipeak = vector(ncyc)
+let start = vector(ncyc)
+let before = vector(ncyc)
+let lead = vector(ncyc)
 let failed = 0
 let n = 0
 repeat $&ncyc
@@ -56,7 +59,22 @@ repeat $&ncyc
   meas tran c0 find vcm at=$&t0
   meas tran c1 find vcm at=$&tb
   meas tran tsamp when v(xfe.phi_sh0)=$&half fall=1 from=$&tw to=$&tb
+  let tinj = 1e30
+  let tstart = 1e30
+  let b1 = 1e30
+  let b2 = 1e30
+  meas tran tinj when v(xfe.inj)=$&half cross=1 from=$&ta to=$&tb
   let mid = (v0 + v1) / 2
+  * ramp start: the tap 2 mV off its level at the INJ edge
+  let v_inj = 1e30
+  meas tran v_inj find tap at=$&tinj
+  let moved = v_inj + 2m * (v1 - v0) / abs(v1 - v0)
+  meas tran tstart when tap=$&moved cross=1 from=$&tinj to=$&tb
+  * slope before the channel's own kick at t_s
+  let pb1 = tsamp - 0.3n
+  let pb2 = tsamp - 0.2n
+  meas tran b1 find tap at=$&pb1
+  meas tran b2 find tap at=$&pb2
   meas tran tc when tap=$&mid from=$&t0 to=$&tb
   meas tran ip max isup from=$&t0 to=$&tb
   meas tran dmax max dtap from=$&t0 to=$&tb
@@ -86,6 +104,9 @@ repeat $&ncyc
   if s1 > 1e29 | s2 > 1e29 | s3 > 1e29 | s4 > 1e29 | s5 > 1e29 | s6 > 1e29
     let failed = 1
   end
+  if tinj > 1e29 | v_inj > 1e29 | tstart > 1e29 | b1 > 1e29 | b2 > 1e29
+    let failed = 1
+  end
   let sl = (s2 - s1) / (2 * h)
   let offset[n] = tc - tsamp
   let slope[n] = sl
@@ -95,6 +116,9 @@ repeat $&ncyc
   let step_tap[n] = v1 - v0
   let step_vin[n] = c1 - c0
   let ipeak[n] = ip
+  let start[n] = tstart - tsamp
+  let before[n] = (b2 - b1) / 0.1n
+  let lead[n] = tsamp - tinj
   let a1 = 1e12 * offset[n]
   let a2 = 1e-6 * sl
   let a3 = 100 * early[n]
@@ -124,6 +148,12 @@ if failed = 0
   let step_tap_mv = 1e3 * step_tap[kr]
   let step_vin_mv = 1e3 * step_vin[kr]
   let ipeak_ma = 1e3 * vecmax(ipeak[kr,kf])
+  let start_rise_ps = 1e12 * start[kr]
+  let start_fall_ps = 1e12 * start[kf]
+  let slope_before_rise_mv_ns = 1e-6 * before[kr]
+  let slope_before_fall_mv_ns = 1e-6 * before[kf]
+  let inj_lead_rise_ps = 1e12 * lead[kr]
+  let inj_lead_fall_ps = 1e12 * lead[kf]
   echo "offset_rise_ps = $&offset_rise_ps"
   echo "offset_fall_ps = $&offset_fall_ps"
   echo "slope_rise_mv_ns = $&slope_rise_mv_ns"
@@ -137,6 +167,12 @@ if failed = 0
   echo "step_tap_mv = $&step_tap_mv"
   echo "step_vin_mv = $&step_vin_mv"
   echo "ipeak_ma = $&ipeak_ma"
+  echo "start_rise_ps = $&start_rise_ps"
+  echo "start_fall_ps = $&start_fall_ps"
+  echo "slope_before_rise_mv_ns = $&slope_before_rise_mv_ns"
+  echo "slope_before_fall_mv_ns = $&slope_before_fall_mv_ns"
+  echo "inj_lead_rise_ps = $&inj_lead_rise_ps"
+  echo "inj_lead_fall_ps = $&inj_lead_fall_ps"
 else
   echo "error: a measure failed"
 end

@@ -609,3 +609,10 @@ signoff/skewdet.toml unless a row says otherwise.
        schematic fails; the detector's extra typical-corner row that served the fault is gone.
      - `signoff run signoff/ota.toml -j 4` on a copy of the project, 2026-12-21: SIGNOFF PASS with
        the fault caught.
+   * - F10
+     - INJ at the pins as timed: fast gain 2.17 times typical at ss_n40C_1v62, ramp starting
+       0.23 ns before t_s.
+     - serious
+     - INJ through the harness's clock driver; R_DLY 8.5 kOhm (failure note on the ramp delay over
+       corners).
+     - detect_fast, inj_ramp crossings.

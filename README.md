@@ -8,9 +8,12 @@ converts, and delivers the result as an analog integrator output.
 ## How it works
 
 A reference clock is injected into the common mode of the AC-coupled input. A current-starved
-driver, delayed by an RC so that its ramp is centred on the sampling instant, drives node X between
-the two common-mode resistors, so the taps ramp by about 130 mV at about 30 mV/ns, starting
-about 1.4 ns before t_s. The cells never see the differential input. They track two common-mode taps, each the
+driver, started through a short RC delay, drives node X between the two common-mode resistors, so
+the taps ramp by 120 to 155 mV at 26 to 38 mV/ns. Each ramp begins with a step of about 25 mV,
+the driver's current through the coupling caps into the 50 ohm source. Over the locked corners and
+every crossing of supply, temperature and passives the ramp starts 1.0 to 1.9 ns before t_s, so t_s
+lies past that step on the straight part of the ramp (`benches/dev/inj_ramp.sp`,
+`doc/attempts/crossings.md`). The cells never see the differential input. They track two common-mode taps, each the
 midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica cells and CMT_F
 for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are tied by a 5 kOhm
 link so that their levels stay together.

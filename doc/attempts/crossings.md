@@ -2,8 +2,9 @@
 
 The locked corners pair slow transistors with cold, low supply and high resistors and caps, and
 fast transistors with hot, high supply and low resistors and caps. We ran each block's shortest
-bench once at the other combinations that the specification's ranges allow, outside CI, through
-`benches/dev/crossings.toml`:
+bench once at four other combinations that the specification's ranges allow, outside CI, through
+`benches/dev/crossings.toml`, and the injection network's bench also at every other crossing of
+supply and temperature (last section):
 
 | Corner | Transistors | Supply (V) | Temperature (C) | Resistors and caps |
 |---|---|---|---|---|
@@ -44,25 +45,56 @@ Every row holds at the crossed corners. The slowest settling (71.4 ns) and start
 at fast transistors with high resistors and caps, and the lowest DC gain (63.9 dB) at fast, hot and
 low supply, where the pair's drain has the least room.
 
-## Switch array and injection network
+## Switch array
 
-These benches judge no locked row. Their figures are compared with the locked corners of the
-same configuration.
+This bench judges no locked row. Its figures are compared with the locked corners of the same
+configuration.
 
-| Corner | track delay (ps) | tracking tau (ps) | gate edge (mV/ps) | ramp centre against t_s, rise / fall (ps) | tap slope at t_s, rise / fall (mV/ns) | tap step (mV) |
-|---|---|---|---|---|---|---|
-| tt | 27.7 | 17.6 | 26.0 | 86 / 21 | 45.2 / −30.7 | 135 |
-| ss_n40C_1v62 | 39.2 | 23.9 | 20.5 | 1026 / 838 | 28.0 / −27.7 | 131 |
-| ff_125C_1v98 | 22.3 | 15.1 | 28.3 | −107 / −54 | 12.2 / −54.6 | 150 |
-| ss_n40C_1v98 | 26.6 | 15.7 | 32.7 | 686 / 194 | 34.5 / −71.7 | 149 |
-| ff_125C_1v62 | 28.4 | 20.4 | 19.7 | −246 / −25 | 33.4 / −40.9 | 121 |
-| ss_n40C_1v62_rclow | 39.2 | 20.7 | 20.5 | 133 / −48 | 51.2 / −40.1 | 130 |
-| ff_125C_1v98_rchigh | 22.4 | 17.5 | 28.3 | 823 / 975 | 28.5 / −28.5 | 151 |
+| Corner | track delay (ps) | tracking tau (ps) | gate edge (mV/ps) |
+|---|---|---|---|
+| tt | 27.7 | 17.6 | 26.0 |
+| ss_n40C_1v62 | 39.2 | 23.9 | 20.5 |
+| ff_125C_1v98 | 22.3 | 15.1 | 28.3 |
+| ss_n40C_1v98 | 26.6 | 15.7 | 32.7 |
+| ff_125C_1v62 | 28.4 | 20.4 | 19.7 |
+| ss_n40C_1v62_rclow | 39.2 | 20.7 | 20.5 |
+| ff_125C_1v98_rchigh | 22.4 | 17.5 | 28.3 |
 
 The switch array tracks and opens at every crossing, with its tracking time constant between
 15 and 24 ps (the plan's 10 ps is a pending row), and the slow corners are its worst, as at the
-locked corners. The injection ramp works at every crossing, but its centre moves against t_s by
-−0.25 to +1.03 ns over the corners and crossings, more than the ±0.3 ns of the INJ sweep, so the
-slope at t_s ranges from 12 to 72 mV/ns in this bench (45 and −31 at tt) (cells idle). The whole-circuit reads at the
-locked corners see tap slopes of 21.5 to 82.3 mV/ns. The INJ timing therefore follows the corner
-more than the plan assumed; this is noted under the pending row inj-sweep.
+locked corners.
+
+## Injection network
+
+`benches/dev/inj_ramp.sp` was run at the locked corners and at every crossing of supply,
+temperature and passives in `benches/dev/crossings.toml`, eight more than the other blocks
+(`signoff sim benches/dev/crossings.toml inj_ramp --corner C --samples 0`, 2026-12-21, with R_DLY
+at 8.5 kOhm). The cells are idle and channel 0's PHI_SH falls at t_s. The INJ lead is taken after
+the IP's input buffer, the ramp starts where the tap has moved 2 mV, the midpoint is where it
+crosses halfway between its levels before and after the ramp, and the slope is taken 0.2 to 0.3 ns
+before t_s, ahead of the channel's own kick. Pairs are rising / falling.
+
+| Corner | INJ lead (ns) | start before t_s (ns) | midpoint against t_s (ns) | slope before t_s (mV/ns) | rising swing (mV) |
+|---|---|---|---|---|---|
+| tt | 2.31 / 2.39 | 1.59 / 1.70 | −0.24 / −0.15 | 33.5 / −32.6 | 135 |
+| ss_n40C_1v62 | 2.18 / 2.35 | 1.02 / 1.34 | 0.51 / 0.32 | 29.2 / −25.8 | 131 |
+| ff_125C_1v98 | 2.32 / 2.40 | 1.78 / 1.86 | −0.33 / −0.28 | 34.7 / −34.6 | 150 |
+| ss_n40C_1v98 | 2.29 / 2.39 | 1.47 / 1.65 | 0.07 / −0.10 | 33.1 / −34.7 | 149 |
+| ff_125C_1v62 | 2.30 / 2.38 | 1.66 / 1.74 | −0.43 / −0.20 | 32.6 / −30.6 | 121 |
+| ss_n40C_1v62_rclow | 2.18 / 2.35 | 1.28 / 1.56 | −0.13 / −0.24 | 37.3 / −33.3 | 130 |
+| ff_125C_1v98_rchigh | 2.32 / 2.40 | 1.60 / 1.68 | 0.42 / 0.17 | 28.8 / −27.5 | 151 |
+| ss_125C_1v62 | 2.26 / 2.34 | 1.28 / 1.37 | 0.15 / 0.27 | 29.3 / −25.7 | 127 |
+| ss_125C_1v98 | 2.32 / 2.37 | 1.52 / 1.57 | 0.08 / 0.20 | 31.9 / −30.4 | 148 |
+| ff_n40C_1v62 | 2.29 / 2.39 | 1.60 / 1.77 | −0.37 / −0.41 | 33.5 / −32.0 | 122 |
+| ff_n40C_1v98 | 2.34 / 2.41 | 1.82 / 1.93 | −0.40 / −0.68 | 37.7 / −37.7 | 154 |
+| tt_n40C_1v62 | 2.25 / 2.37 | 1.36 / 1.57 | 0.06 / −0.05 | 31.3 / −29.0 | 126 |
+| tt_n40C_1v98 | 2.32 / 2.40 | 1.67 / 1.80 | −0.16 / −0.42 | 35.2 / −36.8 | 153 |
+| tt_125C_1v62 | 2.30 / 2.37 | 1.51 / 1.58 | −0.20 / −0.01 | 31.1 / −28.1 | 121 |
+| tt_125C_1v98 | 2.34 / 2.39 | 1.68 / 1.73 | −0.12 / −0.04 | 33.7 / −32.5 | 151 |
+
+The ramp starts 1.02 to 1.93 ns before t_s everywhere, so t_s lies past the step with which each
+ramp begins and on its straight part, where the slope is 25.7 to 37.7 mV/ns. The latest start is
+at slow transistors, cold and low supply, and the earliest at fast transistors, cold and high
+supply, where the ramp is also shortest. The midpoint moves from −0.68 to +0.51 ns against t_s, so
+the tap's level at t_s differs between rising and falling cycles (pending row delta). The injection driver's delay before R_DLY was cut is in the failure note on the ramp
+delay over corners.

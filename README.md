@@ -101,30 +101,32 @@ no settling.
 The detector is judged on the schematic with estimated wire loads, except int_caps and the OTA,
 which are simulated from their extracted layouts. Both pass DRC and LVS in their own configurations
 (`doc/layout.md`); sw_array is not drawn yet. The figures come from a whole `.ci/run` on a clean
-clone of commit c2e21e5 (HOME empty, shared/ beside it, 8 cores; reltol 3e-4, chgtol 1e-15 and KLU,
-with zero_fast and detect_slow at reltol 1e-3 and disturb at 1e-4; the 2 ps grid over the judged
-sampling windows), 2026-12-21. It ended SIGNOFF PASS for int_caps and the OTA and SIGNOFF FAIL for
-skewdet, exit 1: every spec miss was on the pending list, but the planted OTA fault was no longer
-caught, because it changes the OTA's schematic, which the detector no longer simulates. That fault
-now belongs to `signoff/ota.toml`, whose LVS catches it (run named below the tables). The run took
-105.5 minutes and 749 CPU-minutes, with one development run sharing the machine for its last 25
-minutes. Rows marked (dev) are single
-runs at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
+clone of commit 352d110 (HOME empty, shared/ beside it, CI=true, 8 cores; reltol 3e-4, chgtol 1e-15
+and KLU, with zero_fast and detect_slow at reltol 1e-3 and disturb at 1e-4; the 2 ps grid over the
+judged sampling windows), 2026-12-21. It ended SIGNOFF PASS for int_caps and the OTA (the planted
+OTA fault caught by LVS) and SIGNOFF OPEN for skewdet, exit 0, with every spec miss on the pending
+list, both gain-spread goals met (0.300 fast, 0.306 slow) and the sequencer fault caught. The run
+took 131 minutes and 803 CPU-minutes, with up to twelve development runs sharing the 8 cores for
+most of it. Rows marked (dev) are single runs without mismatch outside sign-off: the INJ and
+ff_n40C_1v98 rows are `signoff sim benches/dev/whole.toml BENCH --corner C --samples 0` on the same
+circuit (2026-12-21), and the reads against skew are runs at tt at reltol 1e-4 named in
+`doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0909 | 0.0641 | 0.0996 |
-| detect_fast.sign_ok | 1 | 1 (+0.690 mV at +2 ps, -0.721 mV at -2 ps) | 1 (+0.251, -0.883 mV) | 1 (+0.550, -0.991 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 198 | | |
-| detect_fast.sum_cm_drift_mv (plan: 30) | | 21.0 | 27.3 | 16.2 |
-| detect_slow.gain (mV/ps/cycle), reltol 1e-3 | at least 0.05, within 40% of tt | 0.0887 | 0.0635 | 0.0982 |
-| detect_slow reads at +2 and -2 ps, reltol 1e-3 | | +0.422, -0.357 mV | +0.223, -0.371 mV | +0.468, -0.339 mV |
-| detect_slow.idd_ua | at most 130 (stretch) | 93.8 | | |
-| zero_fast.residue_ps without mismatch, OTA schematic, reltol 3e-4 | | 0.170 | 1.01 | 0.293 |
-| zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 4.87 to 45.3 ps | 1.09 to 60.6 ps | 2.68 to 49.7 ps |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0937 | 0.0656 | 0.0983 |
+| detect_fast.sign_ok | 1 | 1 (+0.755 mV at +2 ps, -0.700 mV at -2 ps) | 1 (+0.289, -0.872 mV) | 1 (+0.577, -0.944 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 194 | | |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 19.8 | 25.7 | 15.3 |
+| detect_slow.gain (mV/ps/cycle), reltol 1e-3 | at least 0.05, within 40% of tt | 0.0915 | 0.0635 | 0.0971 |
+| detect_slow reads at +2 and -2 ps, reltol 1e-3 | | +0.452, -0.351 mV | +0.224, -0.370 mV | +0.478, -0.321 mV |
+| detect_slow.idd_ua | at most 130 (stretch) | 92.9 | | |
+| zero_fast.residue_ps without mismatch, reltol 1e-3 | | 0.064 | 1.09 | 0.600 |
+| zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 5.41 to 30.2 ps | 1.36 to 55.8 ps | 3.16 to 36.7 ps |
 | reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
-| gain over the INJ sweep of +-0.3 ns (dev, before the changes above) | within 20% | fast +1.8%, -3.1%; slow +2.6%, -3.2% | | |
-| disturb.dv_held_mv over ten samples | at most 0.4 | 0.731 to 0.849 mV; 0.757 (no mismatch) | 64.8 to 67.4 mV | 1.12 to 1.23 mV |
+| fast gain with INJ 0.3 ns early, late (dev, reltol 3e-4) | within 20% | +17.7%, -3.0% | -6.9%, -3.9% | -10.4%, +2.0% |
+| detect_fast at ff_n40C_1v98 (dev, reltol 3e-4) | | gain 0.1088, reads +0.973 and -0.758 mV | | |
+| disturb.dv_held_mv over ten samples | at most 0.4 | 0.689 to 0.872 mV; 0.757 (no mismatch) | 64.2 to 66.8 mV | 1.16 to 1.26 mV |
 | ota_loop.pm_fast_deg / pm_slow_deg, OTA drawn | at least 60 | 80.5 / 79.5 | 80.8 / 79.6 | 79.9 / 78.8 |
 | ota_loop.pm_cm_fast_deg / pm_cm_slow_deg, OTA drawn | at least 60 | 73.4 / 74.8 | 73.8 / 78.4 | 74.3 / 75.2 |
 | ota_loop.dc_gain_fast_db / slow, OTA drawn (plan: 80) | | 67.4 / 67.0 | 68.1 / 66.8 | 65.3 / 66.5 |
@@ -134,14 +136,12 @@ runs at tt without mismatch at reltol 1e-4, named in `doc/design_review.rst`.
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
 
 The zero_fast figures without mismatch are single runs of `signoff sim signoff/skewdet.toml
-zero_fast --corner C --samples 0` on the circuit just before the OTA was drawn in, and the disturb
-figure without mismatch is the same kind of run of disturb at tt. After the fault moved,
-`signoff run signoff/ota.toml -j 4` on a copy of the project (2026-12-21) ended SIGNOFF PASS with the
-fault caught by LVS.
+zero_fast --corner C --samples 0` on commit 352d110 (2026-12-21), and the disturb figure without
+mismatch is the same kind of run of disturb at tt on the circuit before the ramp delay was cut.
 
-The detector reads the right sign at all three corners, with a fast gain of 0.064 to 0.100
-mV/ps/cycle and a slow one of 0.063 to 0.098, both about 30% under typical at the slow corner. Under
-mismatch the zero-skew reads are still several ps to tens of ps. Switching the mismatch off block by
+The detector reads the right sign at all three corners, with a fast gain of 0.066 to 0.098
+mV/ps/cycle and a slow one of 0.063 to 0.097, both 30% under typical at the slow corner, where the
+tap's slope at t_s is lowest. Under mismatch the zero-skew reads are still several ps to tens of ps. Switching the mismatch off block by
 block showed that it comes from inside the IP but from none of the OTA, sw_array and inj_net alone,
 which leaves int_caps, the bias cell and the phase buffers (`doc/attempts/zero_skew.md`, review row
 F8). The disturbance of the channels' held samples is over its limit at every corner. The crossed
@@ -158,11 +158,11 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 
 | Bench | CPU minutes at tt | Run |
 |---|---|---|
-| detect_fast (reltol 3e-4) | 17.0 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` on a copy of the project with the grid on the judged cycles, just before the OTA was drawn in, 2026-12-21, 15 to 19 runs sharing the 8 cores |
-| zero_fast, one sample (reltol 1e-3) | 12.4 | as above with the deck at reltol 1e-3, zero_fast |
-| zero_fast, one sample, at reltol 3e-4 | 16.9 | as detect_fast above, zero_fast |
+| detect_fast (reltol 3e-4) | 20.1 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_fast --corner tt --samples 0` on a copy of commit 352d110, 2026-12-21, about twelve runs sharing the 8 cores |
+| zero_fast, one sample (reltol 1e-3) | 13.2 | as detect_fast above, zero_fast, with the clean-clone CI run sharing the machine |
+| zero_fast, one sample, at reltol 3e-4 | 16.9 | `/usr/bin/time signoff sim signoff/skewdet.toml zero_fast --corner tt --samples 0` with the deck at reltol 3e-4, just before the OTA was drawn in, 2026-12-21, 15 to 19 runs sharing the 8 cores |
 | detect_slow (reltol 1e-3) | 28.0 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_slow --corner tt --samples 0` on commit c2e21e5, 2026-12-21, sharing the machine with the clean-clone CI run |
-| detect_slow at reltol 3e-4 | 39.1 | as detect_fast above, detect_slow |
+| detect_slow at reltol 3e-4 | 39.1 | as zero_fast at reltol 3e-4 above, detect_slow |
 | disturb, one sample (reltol 1e-4, steps up to 1 ns) | 6.3 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0` on a copy with the 1 ns step, 2026-12-21, about ten runs sharing the 8 cores (7.0 with 0.1 ns steps in the same conditions) |
 | ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4, OTA schematic |
 | int_step | 0.25 | as above, int_step |
@@ -170,7 +170,8 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 | seq_tb, seq_reset | 0.02 each | as above |
 | signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 3.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1`, 2026-12-21, shared machine |
 | signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 4.8 | `signoff run signoff/ota.toml -j 2`, 2026-12-21, shared machine, before the planted fault moved there |
-| whole `.ci/run` | 749 CPU-minutes, 105.5 minutes wall | the clean-clone run of c2e21e5 described under Results, 8 cores, with a sw_array layout run on two cores for its first 35 minutes and one detect_slow run for its last 25 |
+| whole `.ci/run` | 803 CPU-minutes, 131 minutes wall | the clean-clone run of 352d110 described under Results, 8 cores, with up to twelve development runs sharing the machine |
+| whole `.ci/run` of the previous circuit | 749 CPU-minutes, 105.5 minutes wall | the clean-clone run of c2e21e5, 8 cores, with a sw_array layout run on two cores for its first 35 minutes and one detect_slow run for its last 25 |
 | whole `.ci/run` before the changes of the failure note on the CI time at landing | 1024 CPU-minutes, 135.9 minutes wall | the clean-clone run of 58457a3, 8 cores, nothing else running |
 
 The solver's steps are set by truncation error in the 0.6 ns after each channel clock edge (about

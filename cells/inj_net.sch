@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 780 1100 0 0 {name=l70 lab=VSSA}
 T {R_L 5 k, ties the taps' DC in 10 ns} 850 1090 0 0 0.25 0.25 {}
 T {Driver} 0 1300 0 0 0.4 0.4 {}
 T {With INJ_EN low both switches are open and D is parked at mid-supply, so the first step after INJ_EN rises is half a step.} 0 1340 0 0 0.25 0.25 {}
-T {The ramp starts on INJ delayed by R_DLY C_DLY, so its midpoint falls on t_s. That delay follows the transistor and passive corners, so it is kept well under the ramp's length and t_s stays on the straight part of the ramp at every corner. Between an INJ edge and the delayed one the current that is about to drive D runs into a dump switch instead, so its drain node already sits at its driving level when it is steered onto D.} 0 1380 0 0 0.25 0.25 {}
+T {The ramp starts on INJ delayed by R_DLY C_DLY, so t_s falls on its straight part, past the step with which it begins. That delay follows the transistor and passive corners, so it is kept short against the ramp. Between an INJ edge and the delayed one the current that is about to drive D runs into a dump switch instead, so its drain node already sits at its driving level when it is steered onto D.} 0 1380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP_I1 W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R_DLY W=0.69 L=18 model=res_
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l79 lab=N1}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l80 lab=N2}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l81 lab=VSSA}
-T {8.5 k, with C_DLY puts the ramp's midpoint on t_s at tt} 450 1490 0 0 0.25 0.25 {}
+T {8.5 k, with C_DLY starts the ramp 1.6 ns before t_s at tt} 450 1490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1650 0 0 {name=C_DLY model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1620 0 0 {name=l83 lab=N2}
 C {devices/lab_pin.sym} 400 1680 0 0 {name=l84 lab=VSSA}

@@ -9,14 +9,14 @@ converts, and delivers the result as an analog integrator output.
 
 A reference clock is injected into the common mode of the AC-coupled input. A current-starved
 driver, started through a short RC delay, drives node X between the two common-mode resistors, so
-the taps ramp by 120 to 155 mV at 26 to 38 mV/ns. Each ramp begins with a step of about 25 mV,
-the driver's current through the coupling caps into the 50 ohm source. Over the locked corners and
-every crossing of supply, temperature and passives the ramp starts 1.0 to 1.9 ns before t_s, so t_s
-lies past that step on the straight part of the ramp (`benches/dev/inj_ramp.sp`,
-`doc/attempts/crossings.md`). The cells never see the differential input. They track two common-mode taps, each the
-midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica cells and CMT_F
-for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are tied by a 5 kOhm
-link so that their levels stay together.
+the taps ramp by 120 to 155 mV at 26 to 38 mV/ns. Each ramp begins with a step of about 25 mV, the
+driver's current through the coupling caps into the 50 ohm source. Over the locked corners and every
+crossing of supply, temperature and passives the ramp starts 1.0 to 1.9 ns before t_s, so t_s lies
+past that step on the straight part of the ramp (`benches/dev/inj_ramp.sp`,
+`doc/attempts/crossings.md`). The cells never see the differential input. They track two common-mode
+taps, each the midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica
+cells and CMT_F for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are
+tied by a 5 kOhm link so that their levels stay together.
 
 A replica cell on the channel's own sampling clock PHI_SH[k] and the reference cell on the central
 strobe PHI_REF sample their taps on their bottom plates, each against its own local reference (20 pF
@@ -141,13 +141,14 @@ mismatch is the same kind of run of disturb at tt on the circuit before the ramp
 
 The detector reads the right sign at all three corners, with a fast gain of 0.066 to 0.098
 mV/ps/cycle and a slow one of 0.063 to 0.097, both 30% under typical at the slow corner, where the
-tap's slope at t_s is lowest. Under mismatch the zero-skew reads are still several ps to tens of ps. Switching the mismatch off block by
-block showed that it comes from inside the IP but from none of the OTA, sw_array and inj_net alone,
-which leaves int_caps, the bias cell and the phase buffers (`doc/attempts/zero_skew.md`, review row
-F8). The disturbance of the channels' held samples is over its limit at every corner. The crossed
-corners of temperature, supply and passives were run outside CI (`doc/attempts/crossings.md`).
-Every open item is listed with its figures in `signoff/pending`, which CI prints. How the design got
-here is in `doc/failures/`, and the review table with its runs is `doc/design_review.rst`.
+tap's slope at t_s is lowest. Under mismatch the zero-skew reads are still several ps to tens of ps.
+Switching the mismatch off block by block showed that it comes from inside the IP but from none of
+the OTA, sw_array and inj_net alone, which leaves int_caps, the bias cell and the phase buffers
+(`doc/attempts/zero_skew.md`, review row F8). The disturbance of the channels' held samples is over
+its limit at every corner. The crossed corners of temperature, supply and passives were run outside
+CI (`doc/attempts/crossings.md`). Every open item is listed with its figures in `signoff/pending`,
+which CI prints. How the design got here is in `doc/failures/`, and the review table with its runs
+is `doc/design_review.rst`.
 
 | Layout | |
 |---|---|

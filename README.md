@@ -109,8 +109,8 @@ list, both gain-spread goals met (0.300 fast, 0.306 slow) and the sequencer faul
 took 131 minutes and 803 CPU-minutes, with up to twelve development runs sharing the 8 cores for
 most of it. Rows marked (dev) are single runs without mismatch outside sign-off: the INJ and
 ff_n40C_1v98 rows are `signoff sim benches/dev/whole.toml BENCH --corner C --samples 0` on the same
-circuit (2026-12-21), and the reads against skew are runs at tt at reltol 1e-4 named in
-`doc/design_review.rst`.
+circuit (2026-12-21, and `whole_tight.toml` at reltol 1e-4), and the reads against skew are runs at
+tt at reltol 1e-4 named in `doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ circuit (2026-12-21), and the reads against skew are runs at tt at reltol 1e-4 n
 | zero_fast.residue_ps without mismatch, reltol 1e-3 | | 0.064 | 1.09 | 0.600 |
 | zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 5.41 to 30.2 ps | 1.36 to 55.8 ps | 3.16 to 36.7 ps |
 | reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
-| fast gain with INJ 0.3 ns early, late (dev, reltol 3e-4) | within 20% | +17.7%, -3.0% | -6.9%, -3.9% | -10.4%, +2.0% |
+| fast gain with INJ 0.3 ns early, late (dev, reltol 3e-4; tt early at 1e-4) | within 20% | +17.7%, -3.0%; +1.5% at 1e-4 | -6.9%, -3.9% | -10.4%, +2.0% |
 | detect_fast at ff_n40C_1v98 (dev, reltol 3e-4) | | gain 0.1088, reads +0.973 and -0.758 mV | | |
 | disturb.dv_held_mv over ten samples | at most 0.4 | 0.689 to 0.872 mV; 0.757 (no mismatch) | 64.2 to 66.8 mV | 1.16 to 1.26 mV |
 | ota_loop.pm_fast_deg / pm_slow_deg, OTA drawn | at least 60 | 80.5 / 79.5 | 80.8 / 79.6 | 79.9 / 78.8 |

@@ -36,9 +36,10 @@ before t_s is 25.7 to 37.7 mV/ns. The fast gains are 0.0937, 0.0656 and 0.0983 m
 ss_n40C_1v62 and ff_125C_1v98 and 0.1088 at ff_n40C_1v98, and the slow gain at ss_n40C_1v62 is
 0.0635 (single runs of detect_fast and detect_slow as above, 2026-12-21). With INJ moved 0.3 ns
 early and late the fast gain changes by −6.9% and −3.9% at ss_n40C_1v62 and by −10.4% and +2.0% at
-ff_125C_1v98 (`signoff sim benches/dev/whole.toml inj_early_fast` and `inj_late_fast`). At tt the
-early case gives +17.7% with the tap's slope at t_s unchanged, and most of that change is in the −2
-ps read, so it does not come from the ramp's slope. Its cause is not found (pending row inj-sweep).
+ff_125C_1v98 (`signoff sim benches/dev/whole.toml inj_early_fast` and `inj_late_fast`, reltol 3e-4).
+At tt the same runs gave +17.7% and −3.0% with the tap's slope at t_s unchanged, but at reltol 1e-4
+the early case reads 0.0949 against 0.0935 (+1.5%, `benches/dev/whole_tight.toml`), so the +17.7%
+was the solver's error in the reads (pending row inj-sweep).
 
 The cost of the shorter delay is the level match at tt. The ramp's midpoint now comes 0.15 to 0.24
 ns before t_s there, and the tap sits +30.0 and +9.7 mV from its mean at rising and falling t_s,

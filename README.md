@@ -228,4 +228,5 @@ VCM_B (`benches/common/initial.spice`), since the operating point leaves them ne
 track would otherwise pull the taps down for the rest of the run. The decks in `benches/dev/` are
 development runs behind the review table, run with `signoff sim benches/dev/review.toml BENCH
 --corner tt --samples 0` (and `top.toml`, `tight.toml`, `inj.toml`, `int_dev.toml`, `cpu.toml` for
-the blocks); they are not part of sign-off.
+the blocks, `crossings.toml` for the crossed corners and `whole.toml` and `whole_tight.toml` for the
+whole detector at crossed corners and with INJ moved); they are not part of sign-off.

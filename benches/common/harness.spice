@@ -56,7 +56,7 @@ xseq clk rst_n VDDD fast_net VDDD 0 phi_sh0 inj_seq inj_en_seq en0 EN_CH en2 en3
 vfast fast_net 0 {fast*vdd}
 vinject inject_en 0 {inject*vdd}
 * INJ passes the same and2 and clock driver as the channel's clock, so that at the IP's pins it
-* toggles 2.5 ns before PHI_SH falls, as the timing table has it.
+* leads PHI_SH's fall by the timing table's 2.5 ns, less the load difference of the two drivers.
 xgi inj_seq inject_en 0 0 VDDD VDDD inj_g sky130_fd_sc_hd__and2_1
 xdi inj_g inj VDDD 0 clock_driver
 xge inj_en_seq inject_en 0 0 VDDD VDDD inj_en sky130_fd_sc_hd__and2_1

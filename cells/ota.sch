@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 700 660 0 0 {name=l38 lab=PBF}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 740 660 0 0 {name=l40 lab=VDDA}
 T {fast leg 15 uA} 770 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 660 0 0 {name=MIP W=30 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 660 0 0 {name=MIP W=18 L=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -111,8 +111,8 @@ C {devices/lab_pin.sym} 1160 690 0 0 {name=l41 lab=FP}
 C {devices/lab_pin.sym} 1120 660 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 1160 630 0 0 {name=l43 lab=TAIL}
 C {devices/lab_pin.sym} 1160 660 0 0 {name=l44 lab=VDDA}
-T {low threshold, so the tail keeps 0.4 V at ss_n40C_1v62; body on VDDA lifts the threshold most at ff_125C_1v98, which keeps the pair saturated above FP there; L = 1 for gain} 1190 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MIN W=30 L=1 nf=1 mult=1
+T {low threshold, so the tail keeps 0.4 V at ss_n40C_1v62; body on VDDA lifts the threshold most at ff_125C_1v98, which keeps the pair saturated above FP there; L = 0.6 keeps small the gate capacitance that the reset and chopper switches drive, which sets the phase margin in reset} 1190 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MIN W=18 L=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1960 920 0 0 {name=l70 lab=CMC}
 C {devices/lab_pin.sym} 2000 950 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 2000 920 0 0 {name=l72 lab=VSSA}
 T {output stage} 300 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1180 0 0 {name=MDP W=20 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1180 0 0 {name=MDP W=15 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 320 1150 0 0 {name=l73 lab=OUTP}
 C {devices/lab_pin.sym} 280 1180 0 0 {name=l74 lab=FP}
 C {devices/lab_pin.sym} 320 1210 0 0 {name=l75 lab=VSSA}
 C {devices/lab_pin.sym} 320 1180 0 0 {name=l76 lab=VSSA}
-T {driver 40 uA fast, low threshold to keep FP under the pair's drain limit} 350 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1180 0 0 {name=MDN W=20 L=1 nf=1 mult=1
+T {driver 85 uA fast and 22 uA slow at tt, low threshold to keep FP under the pair's drain limit; L = 0.5 for little gate capacitance on FP, which sets the second pole} 350 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1180 0 0 {name=MDN W=15 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 740 1150 0 0 {name=l77 lab=OUTN}
 C {devices/lab_pin.sym} 700 1180 0 0 {name=l78 lab=FN}
 C {devices/lab_pin.sym} 740 1210 0 0 {name=l79 lab=VSSA}
 C {devices/lab_pin.sym} 740 1180 0 0 {name=l80 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1180 0 0 {name=MOP1 W=10 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1180 0 0 {name=MOP1 W=7.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 1160 1210 0 0 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 1120 1180 0 0 {name=l82 lab=PB}
 C {devices/lab_pin.sym} 1160 1150 0 0 {name=l83 lab=VDDA}
 C {devices/lab_pin.sym} 1160 1180 0 0 {name=l84 lab=VDDA}
-T {load 10 uA} 1190 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1180 0 0 {name=MOP2 W=30 L=1 nf=1 mult=1
+T {load 22 uA; L = 0.5 for little drain capacitance on the output} 1190 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1180 0 0 {name=MOP2 W=22.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -206,8 +206,8 @@ C {devices/lab_pin.sym} 1580 1210 0 0 {name=l85 lab=OUTP}
 C {devices/lab_pin.sym} 1540 1180 0 0 {name=l86 lab=PBF}
 C {devices/lab_pin.sym} 1580 1150 0 0 {name=l87 lab=VDDA}
 C {devices/lab_pin.sym} 1580 1180 0 0 {name=l88 lab=VDDA}
-T {fast leg 30 uA} 1610 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 1180 0 0 {name=MON1 W=10 L=1 nf=1 mult=1
+T {fast leg 63 uA, L = 0.5 as the load} 1610 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 1180 0 0 {name=MON1 W=7.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2000 1210 0 0 {name=l89 lab=OUTN}
 C {devices/lab_pin.sym} 1960 1180 0 0 {name=l90 lab=PB}
 C {devices/lab_pin.sym} 2000 1150 0 0 {name=l91 lab=VDDA}
 C {devices/lab_pin.sym} 2000 1180 0 0 {name=l92 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1440 0 0 {name=MON2 W=30 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1440 0 0 {name=MON2 W=22.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -224,20 +224,20 @@ C {devices/lab_pin.sym} 280 1440 0 0 {name=l94 lab=PBF}
 C {devices/lab_pin.sym} 320 1410 0 0 {name=l95 lab=VDDA}
 C {devices/lab_pin.sym} 320 1440 0 0 {name=l96 lab=VDDA}
 T {Miller compensation} 300 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RZP W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RZP W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1670 0 0 {name=l97 lab=FP}
 C {devices/lab_pin.sym} 300 1730 0 0 {name=l98 lab=ZP}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l99 lab=VSSA}
-T {nulling, about 1/gm of the fast driver} 350 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1700 0 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {nulling, 7.5 kOhm: a left-half-plane zero near 250 MHz, close to the crossover in reset} 350 1640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1700 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1670 0 0 {name=l100 lab=ZP}
 C {devices/lab_pin.sym} 720 1730 0 0 {name=l101 lab=OUTP}
-T {Miller cap 130 fF, bottom plate on the output} 770 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 1700 0 0 {name=RZN W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
+T {Miller cap 100 fF, bottom plate on the output} 770 1640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 1700 0 0 {name=RZN W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 1670 0 0 {name=l102 lab=FN}
 C {devices/lab_pin.sym} 1140 1730 0 0 {name=l103 lab=ZN}
 C {devices/lab_pin.sym} 1120 1700 0 0 {name=l104 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1700 0 0 {name=CCN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1700 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1670 0 0 {name=l105 lab=ZN}
 C {devices/lab_pin.sym} 1560 1730 0 0 {name=l106 lab=OUTN}
 T {common-mode feedback} 300 1860 0 0 0.4 0.4 {}
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 2000 2220 0 0 {name=l146 lab=VSSA}
 T {matches the CMC diode} 2030 2260 0 0 0.25 0.25 {}
 T {input-range clamp} 300 2380 0 0 0.4 0.4 {}
 T {In reset the OTA runs in unity gain, so its input common mode follows its output. Without these devices a high output common mode starves the input pair, FP and FN fall, the outputs stay high and the CMFB can't act: a second operating point. Here the tail current passes to FP and FN whenever the inputs rise above VOCM, so the CMFB keeps control.} 300 2340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2480 0 0 {name=MCL1 W=2 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2480 0 0 {name=MCL1 W=1.2 L=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -337,8 +337,8 @@ C {devices/lab_pin.sym} 320 2510 0 0 {name=l147 lab=FP}
 C {devices/lab_pin.sym} 280 2480 0 0 {name=l148 lab=VOCM}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l149 lab=TAIL}
 C {devices/lab_pin.sym} 320 2480 0 0 {name=l150 lab=VDDA}
-T {same device and body as the pair, gate at VOCM: 5% of the tail in normal use} 350 2520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2480 0 0 {name=MCL2 W=2 L=1 nf=1 mult=1
+T {same device and body as the pair, gate at VOCM: 7% of the tail in normal use} 350 2520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2480 0 0 {name=MCL2 W=1.2 L=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

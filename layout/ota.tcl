@@ -186,18 +186,18 @@ set extent {}
 # leave toward it.
 set gap_p 1.9
 set xr [row 1 [expr {$gap_p / 2.0}] $gap_p {
-    {MIN  pfet_01v8_lvt 5    1   6 INN  TAIL FN   VDDA 1}
-    {MCL2 pfet_01v8_lvt 2    1   1 VOCM TAIL FN   VDDA}
+    {MIN  pfet_01v8_lvt 3    0.6 6 INN  TAIL FN   VDDA 1}
+    {MCL2 pfet_01v8_lvt 1.2  0.6 1 VOCM TAIL FN   VDDA}
     {MT2  pfet_01v8     15   1   1 PBF  VDDA TAIL VDDA}
-    {MON1 pfet_01v8     5    1   2 PB   VDDA OUTN VDDA}
-    {MON2 pfet_01v8     5    1   6 PBF  VDDA OUTN VDDA}
+    {MON1 pfet_01v8     3.75 0.5 2 PB   VDDA OUTN VDDA}
+    {MON2 pfet_01v8     3.75 0.5 6 PBF  VDDA OUTN VDDA}
 }]
 set xl [row -1 [expr {-$gap_p / 2.0}] $gap_p {
-    {MIP  pfet_01v8_lvt 5    1   6 INP  TAIL FP   VDDA}
-    {MCL1 pfet_01v8_lvt 2    1   1 VOCM TAIL FP   VDDA}
+    {MIP  pfet_01v8_lvt 3    0.6 6 INP  TAIL FP   VDDA}
+    {MCL1 pfet_01v8_lvt 1.2  0.6 1 VOCM TAIL FP   VDDA}
     {MT1  pfet_01v8     5    1   1 PB   VDDA TAIL VDDA}
-    {MOP1 pfet_01v8     5    1   2 PB   VDDA OUTP VDDA}
-    {MOP2 pfet_01v8     5    1   6 PBF  VDDA OUTP VDDA}
+    {MOP1 pfet_01v8     3.75 0.5 2 PB   VDDA OUTP VDDA}
+    {MOP2 pfet_01v8     3.75 0.5 6 PBF  VDDA OUTP VDDA}
 }]
 set core_left $xl
 set xl [row -1 $xl $gap_p {
@@ -223,13 +223,13 @@ set nr [row 1 [expr {$gap_n / 2.0}] $gap_n {
     {MLN3 nfet_01v8     2    1   1 CMC  VSSA FN   VSSA}
     {MLN1 nfet_01v8     1    2   1 NB   VSSA FN   VSSA}
     {MLN2 nfet_01v8     4.1  2   1 NBF  VSSA FN   VSSA}
-    {MDN  nfet_01v8_lvt 5    1   4 FN   VSSA OUTN VSSA}
+    {MDN  nfet_01v8_lvt 3.75 0.5 4 FN   VSSA OUTN VSSA}
 }]
 set nl [row -1 [expr {-$gap_n / 2.0}] $gap_n {
     {MLP3 nfet_01v8     2    1   1 CMC  VSSA FP   VSSA}
     {MLP1 nfet_01v8     1    2   1 NB   VSSA FP   VSSA}
     {MLP2 nfet_01v8     4.1  2   1 NBF  VSSA FP   VSSA}
-    {MDP  nfet_01v8_lvt 5    1   4 FP   VSSA OUTP VSSA}
+    {MDP  nfet_01v8_lvt 3.75 0.5 4 FP   VSSA OUTP VSSA}
 }]
 # speed select NMOS left of its PMOS, clear of their drops
 set nl [row -1 [expr {min($nl, $xl - 1.0)}] $gap_n {
@@ -250,7 +250,9 @@ set ymax [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
 
 # Miller caps and nulling resistors, mirrored about the axis
 set cap_top [expr {$ymin - 1.5}]
-set cap_y [expr {$cap_top - 4.2}]
+set cap_y [expr {$cap_top - 3.7}]
+# the 8 um resistors keep their top where the caps' top is and reach below them
+set res_y [expr {$cap_top - 7.2}]
 foreach {name res side} {CCP RZP -1 CCN RZN 1} {
     set out [expr {$side < 0 ? "OUTP" : "OUTN"}]
     set z [expr {$side < 0 ? "ZP" : "ZN"}]
@@ -258,15 +260,15 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
 
     # cap: top plate on Z, bottom plate on the output
     set cx [expr {$side * 9.0}]
-    box [g [expr {$cx - 4.93}]]um [g [expr {$cap_y - 4.2}]]um [g [expr {$cx - 4.93}]]um [g [expr {$cap_y - 4.2}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 8 l 8
+    box [g [expr {$cx - 4.43}]]um [g [expr {$cap_y - 3.7}]]um [g [expr {$cx - 4.43}]]um [g [expr {$cap_y - 3.7}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 7 l 7
     if {$side > 0} {
         select cell $name
         sideways
         select clear
     }
-    set zx [expr {$cx + $side * 3.8}]
-    rect metal4 [expr {$zx - 0.3}] [expr {$cap_y + 3.0}] [expr {$zx + 0.3}] [expr {$cap_top + 2.0}]
+    set zx [expr {$cx + $side * 3.3}]
+    rect metal4 [expr {$zx - 0.3}] [expr {$cap_y + 2.5}] [expr {$zx + 0.3}] [expr {$cap_top + 2.0}]
     via via3 $zx [expr {$cap_top + 1.7}] 0.4
     riser $z $zx [expr {$cap_top + 1.7}]
     set ox [expr {$cx - $side * 2.5}]
@@ -275,19 +277,19 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
 
     # resistor beside the cap's outer edge, its ring on VSSA
     set rx [expr {$side * 17.5}]
-    box [g [expr {$rx - 0.74}]]um [g [expr {$cap_y - 3.645}]]um [g [expr {$rx - 0.74}]]um [g [expr {$cap_y - 3.645}]]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $res w 0.35 l 2 viagl 100
-    stack13 $rx [expr {$cap_y + 2.0}]
-    riser $z $rx [expr {$cap_y + 2.0}]
-    stack13 $rx [expr {$cap_y - 2.0}]
+    box [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $res w 0.35 l 8 viagl 100
+    stack13 $rx [expr {$res_y + 5.0}]
+    riser $z $rx [expr {$res_y + 5.0}]
+    stack13 $rx [expr {$res_y - 5.0}]
     set bx [expr {$rx + $side * 1.2}]
-    rect metal3 [expr {min($rx, $bx) - 0.15}] [expr {$cap_y - 2.15}] [expr {max($rx, $bx) + 0.15}] [expr {$cap_y - 1.85}]
-    riser $f $bx [expr {$cap_y - 2.0}]
+    rect metal3 [expr {min($rx, $bx) - 0.15}] [expr {$res_y - 5.15}] [expr {max($rx, $bx) + 0.15}] [expr {$res_y - 4.85}]
+    riser $f $bx [expr {$res_y - 5.0}]
     lappend ring_taps [expr {$rx - 0.74}]
 }
 
 # rails
-set rail_n0 [expr {$cap_y - 4.2 - 1.5}]
+set rail_n0 [expr {min($cap_y - 3.7, $res_y - 6.91) - 1.5}]
 set rail_n1 [expr {$rail_n0 - 1.5}]
 set rail_p0 [expr {$ymax + 1.0}]
 set rail_p1 [expr {$rail_p0 + 1.5}]
@@ -307,8 +309,8 @@ foreach x [list [expr {$left + 0.5}] [expr {$right - 0.5}]] {
     }
 }
 foreach x $ring_taps {
-    stack13 $x [expr {$cap_y - 3.4}]
-    rect metal3 [expr {$x - 0.15}] $rail_n0 [expr {$x + 0.15}] [expr {$cap_y - 3.4}]
+    stack13 $x [expr {$res_y - 6.4}]
+    rect metal3 [expr {$x - 0.15}] $rail_n0 [expr {$x + 0.15}] [expr {$res_y - 6.4}]
 }
 
 # The input tracks stop at the pair, where their ports are labelled, since

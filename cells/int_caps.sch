@@ -257,7 +257,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1700 0 0 {name=CFN model=cap_mim_m3_1 W=3.
 C {devices/lab_pin.sym} 720 1670 0 0 {name=l107 lab=SUM_N}
 C {devices/lab_pin.sym} 720 1730 0 0 {name=l108 lab=OUTN}
 T {reset} 300 1860 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1960 0 0 {name=MR1 W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 1960 0 0 {name=MR1 W=3 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -265,8 +265,8 @@ C {devices/lab_pin.sym} 320 1930 0 0 {name=l109 lab=SUM_P}
 C {devices/lab_pin.sym} 280 1960 0 0 {name=l110 lab=RST}
 C {devices/lab_pin.sym} 320 1990 0 0 {name=l111 lab=OUTP}
 C {devices/lab_pin.sym} 320 1960 0 0 {name=l112 lab=VSSA}
-T {shorts Cf, about 1.5 k in the unity-gain loop} 350 2000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1960 0 0 {name=MR2 W=1 L=0.15 nf=1 mult=1
+T {shorts Cf; 3 um keeps its resistance in the unity-gain loop of reset low at ss and cold, for the OTA's phase margin} 350 2000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1960 0 0 {name=MR2 W=3 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 740 1930 0 0 {name=l113 lab=SUM_N}
 C {devices/lab_pin.sym} 700 1960 0 0 {name=l114 lab=RST}
 C {devices/lab_pin.sym} 740 1990 0 0 {name=l115 lab=OUTN}
 C {devices/lab_pin.sym} 740 1960 0 0 {name=l116 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1960 0 0 {name=MD1 W=0.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1960 0 0 {name=MD1 W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1120 1960 0 0 {name=l118 lab=RSTB}
 C {devices/lab_pin.sym} 1160 1990 0 0 {name=l119 lab=SUM_P}
 C {devices/lab_pin.sym} 1160 1960 0 0 {name=l120 lab=VSSA}
 T {half-size dummy takes the summing side's share} 1190 2000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1960 0 0 {name=MD2 W=0.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1960 0 0 {name=MD2 W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -150,8 +150,8 @@ set cursor [expr {$cursor + 0.6}]
 tap psub VSSA
 device MCO1 nfet 4 0.15 {AOP PCB OUTP}
 device MCO4 nfet 4 0.15 {AON PC OUTP}
-device MR1 nfet 1 0.15 {OUTP RST SUM_P}
-device MD1 nfet 0.5 0.15 {SUM_P RSTB SUM_P}
+device MR1 nfet 3 0.15 {OUTP RST SUM_P}
+device MD1 nfet 1.5 0.15 {SUM_P RSTB SUM_P}
 device MCI1 nfet 1 0.15 {AIN PCB SUM_P}
 device MCI3 nfet 1 0.15 {AIP PC SUM_P}
 device MS1 nfet 1 0.15 {REP PP SUM_P}
@@ -161,8 +161,8 @@ device MS3 nfet 1 0.15 {SUM_N PPB REP/n}
 device MS2 nfet 1 0.15 {SUM_N PP REF/n}
 device MCI4 nfet 1 0.15 {SUM_N PC AIN/n}
 device MCI2 nfet 1 0.15 {SUM_N PCB AIP/n}
-device MD2 nfet 0.5 0.15 {SUM_N RSTB SUM_N}
-device MR2 nfet 1 0.15 {SUM_N RST OUTN}
+device MD2 nfet 1.5 0.15 {SUM_N RSTB SUM_N}
+device MR2 nfet 3 0.15 {SUM_N RST OUTN}
 device MCO3 nfet 4 0.15 {OUTN PC AOP/n}
 device MCO2 nfet 4 0.15 {OUTN PCB AON/n}
 set core_right [tap psub VSSA]

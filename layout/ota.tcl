@@ -186,14 +186,14 @@ set extent {}
 # leave toward it.
 set gap_p 1.9
 set xr [row 1 [expr {$gap_p / 2.0}] $gap_p {
-    {MIN  pfet_01v8_lvt 3    0.6 6 INN  TAIL FN   VDDA 1}
+    {MIN  pfet_01v8_lvt 9    0.6 2 INN  TAIL FN   VDDA 1}
     {MCL2 pfet_01v8_lvt 1.2  0.6 1 VOCM TAIL FN   VDDA}
     {MT2  pfet_01v8     15   1   1 PBF  VDDA TAIL VDDA}
     {MON1 pfet_01v8     3.75 0.5 2 PB   VDDA OUTN VDDA}
     {MON2 pfet_01v8     3.75 0.5 6 PBF  VDDA OUTN VDDA}
 }]
 set xl [row -1 [expr {-$gap_p / 2.0}] $gap_p {
-    {MIP  pfet_01v8_lvt 3    0.6 6 INP  TAIL FP   VDDA}
+    {MIP  pfet_01v8_lvt 9    0.6 2 INP  TAIL FP   VDDA}
     {MCL1 pfet_01v8_lvt 1.2  0.6 1 VOCM TAIL FP   VDDA}
     {MT1  pfet_01v8     5    1   1 PB   VDDA TAIL VDDA}
     {MOP1 pfet_01v8     3.75 0.5 2 PB   VDDA OUTP VDDA}
@@ -279,12 +279,14 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
     set rx [expr {$side * 17.5}]
     box [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $res w 0.35 l 8 viagl 100
+    # FP and FN take the upper head, whose riser is the shorter, since wiring on them lowers the
+    # second pole; ZP and ZN take the lower one
     stack13 $rx [expr {$res_y + 5.0}]
-    riser $z $rx [expr {$res_y + 5.0}]
+    riser $f $rx [expr {$res_y + 5.0}]
     stack13 $rx [expr {$res_y - 5.0}]
     set bx [expr {$rx + $side * 1.2}]
     rect metal3 [expr {min($rx, $bx) - 0.15}] [expr {$res_y - 5.15}] [expr {max($rx, $bx) + 0.15}] [expr {$res_y - 4.85}]
-    riser $f $bx [expr {$res_y - 5.0}]
+    riser $z $bx [expr {$res_y - 5.0}]
     lappend ring_taps [expr {$rx - 0.74}]
 }
 

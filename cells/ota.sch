@@ -224,16 +224,16 @@ C {devices/lab_pin.sym} 280 1440 0 0 {name=l94 lab=PBF}
 C {devices/lab_pin.sym} 320 1410 0 0 {name=l95 lab=VDDA}
 C {devices/lab_pin.sym} 320 1440 0 0 {name=l96 lab=VDDA}
 T {Miller compensation} 300 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RZP W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1700 0 0 {name=RZP W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1670 0 0 {name=l97 lab=FP}
 C {devices/lab_pin.sym} 300 1730 0 0 {name=l98 lab=ZP}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l99 lab=VSSA}
-T {nulling, 7.5 kOhm: a left-half-plane zero near 250 MHz, close to the crossover in reset} 350 1640 0 0 0.25 0.25 {}
+T {nulling, about 6.6 kOhm: a left-half-plane zero near the crossover in reset; longer put too much lead at slow, cold corners with high resistors, shorter too little with low ones} 350 1640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1700 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1670 0 0 {name=l100 lab=ZP}
 C {devices/lab_pin.sym} 720 1730 0 0 {name=l101 lab=OUTP}
 T {Miller cap 100 fF, bottom plate on the output} 770 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 1700 0 0 {name=RZN W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1140 1700 0 0 {name=RZN W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1140 1670 0 0 {name=l102 lab=FN}
 C {devices/lab_pin.sym} 1140 1730 0 0 {name=l103 lab=ZN}
 C {devices/lab_pin.sym} 1120 1700 0 0 {name=l104 lab=VSSA}

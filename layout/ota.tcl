@@ -251,8 +251,12 @@ set ymax [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
 # Miller caps and nulling resistors, mirrored about the axis
 set cap_top [expr {$ymin - 1.5}]
 set cap_y [expr {$cap_top - 3.7}]
-# the 8 um resistors keep their top where the caps' top is and reach below them
-set res_y [expr {$cap_top - 7.2}]
+# nulling resistors: body length rl; they keep their top where the caps' top is and reach below
+# them. rh is half the PCell's height (3.91 um at 2 um of body), rc the heads' contacts from centre.
+set rl 7
+set rh [expr {3.91 + ($rl - 2) / 2.0}]
+set rc [expr {2.0 + ($rl - 2) / 2.0}]
+set res_y [expr {$cap_top - 0.29 - $rh}]
 foreach {name res side} {CCP RZP -1 CCN RZN 1} {
     set out [expr {$side < 0 ? "OUTP" : "OUTN"}]
     set z [expr {$side < 0 ? "ZP" : "ZN"}]
@@ -277,21 +281,21 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
 
     # resistor beside the cap's outer edge, its ring on VSSA
     set rx [expr {$side * 17.5}]
-    box [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um [g [expr {$rx - 0.74}]]um [g [expr {$res_y - 6.645}]]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $res w 0.35 l 8 viagl 100
+    box [g [expr {$rx - 0.74}]]um [g [expr {$res_y - $rh + 0.265}]]um [g [expr {$rx - 0.74}]]um [g [expr {$res_y - $rh + 0.265}]]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $res w 0.35 l $rl viagl 100
     # FP and FN take the upper head, whose riser is the shorter, since wiring on them lowers the
     # second pole; ZP and ZN take the lower one
-    stack13 $rx [expr {$res_y + 5.0}]
-    riser $f $rx [expr {$res_y + 5.0}]
-    stack13 $rx [expr {$res_y - 5.0}]
+    stack13 $rx [expr {$res_y + $rc}]
+    riser $f $rx [expr {$res_y + $rc}]
+    stack13 $rx [expr {$res_y - $rc}]
     set bx [expr {$rx + $side * 1.2}]
-    rect metal3 [expr {min($rx, $bx) - 0.15}] [expr {$res_y - 5.15}] [expr {max($rx, $bx) + 0.15}] [expr {$res_y - 4.85}]
-    riser $z $bx [expr {$res_y - 5.0}]
+    rect metal3 [expr {min($rx, $bx) - 0.15}] [expr {$res_y - $rc - 0.15}] [expr {max($rx, $bx) + 0.15}] [expr {$res_y - $rc + 0.15}]
+    riser $z $bx [expr {$res_y - $rc}]
     lappend ring_taps [expr {$rx - 0.74}]
 }
 
 # rails
-set rail_n0 [expr {min($cap_y - 3.7, $res_y - 6.91) - 1.5}]
+set rail_n0 [expr {min($cap_y - 3.7, $res_y - $rh) - 1.5}]
 set rail_n1 [expr {$rail_n0 - 1.5}]
 set rail_p0 [expr {$ymax + 1.0}]
 set rail_p1 [expr {$rail_p0 + 1.5}]
@@ -311,8 +315,8 @@ foreach x [list [expr {$left + 0.5}] [expr {$right - 0.5}]] {
     }
 }
 foreach x $ring_taps {
-    stack13 $x [expr {$res_y - 6.4}]
-    rect metal3 [expr {$x - 0.15}] $rail_n0 [expr {$x + 0.15}] [expr {$res_y - 6.4}]
+    stack13 $x [expr {$res_y - $rh + 0.51}]
+    rect metal3 [expr {$x - 0.15}] $rail_n0 [expr {$x + 0.15}] [expr {$res_y - $rh + 0.51}]
 }
 
 # The input tracks stop at the pair, where their ports are labelled, since

@@ -421,7 +421,7 @@ built, and C3's refresh was built and taken out again (row E1); the last column 
      - The reset's unity-gain loop is the highest feedback factor and is not in ota_loop.
      - minor
      - Add the reset loop, both CHOP states, to ota_loop.
-     - not run; int_step shows no ringing after release at tt.
+     - ota_loop's reset copies, both speeds and CHOP states, in every margin (row F11).
 
 Review of the second round of changes
 -------------------------------------
@@ -616,3 +616,9 @@ signoff/skewdet.toml unless a row says otherwise.
      - INJ through the harness's clock driver; R_DLY 8.5 kOhm (failure note on the ramp delay over
        corners).
      - detect_fast, inj_ramp crossings.
+   * - F11
+     - Reset loop: margin 30.0 deg at tt.
+     - serious
+     - Pair 18/0.6, drivers, loads L 0.5, nulling 0.35 x 7, Miller 7 x 7, MR 3 um, less FP wiring
+       (failure note on the phase margin in reset).
+     - ota_loop, both cells drawn; crossings.

@@ -101,36 +101,36 @@ no settling.
 The detector is judged on the schematic with estimated wire loads, except int_caps and the OTA,
 which are simulated from their extracted layouts. Both pass DRC and LVS in their own configurations
 (`doc/layout.md`); sw_array is not drawn yet. The figures come from a whole `.ci/run` on a clean
-clone of commit 352d110 (HOME empty, shared/ beside it, CI=true, 8 cores; reltol 3e-4, chgtol 1e-15
+clone of commit a1d0987 (HOME empty, shared/ beside it, CI=true, 8 cores; reltol 3e-4, chgtol 1e-15
 and KLU, with zero_fast and detect_slow at reltol 1e-3 and disturb at 1e-4; the 2 ps grid over the
-judged sampling windows), 2026-12-21. It ended SIGNOFF PASS for int_caps and the OTA (the planted
+judged sampling windows), 2026-12-22. It ended SIGNOFF PASS for int_caps and the OTA (the planted
 OTA fault caught by LVS) and SIGNOFF OPEN for skewdet, exit 0, with every spec miss on the pending
-list, both gain-spread goals met (0.300 fast, 0.306 slow) and the sequencer fault caught. The run
-took 131 minutes and 803 CPU-minutes, with up to twelve development runs sharing the 8 cores for
-most of it. Rows marked (dev) are single runs without mismatch outside sign-off: the INJ and
-ff_n40C_1v98 rows are `signoff sim benches/dev/whole.toml BENCH --corner C --samples 0` on the same
-circuit (2026-12-21, and `whole_tight.toml` at reltol 1e-4), and the reads against skew are runs at
-tt at reltol 1e-4 named in `doc/design_review.rst`.
+list, both gain-spread goals met (0.305 fast, 0.306 slow) and the sequencer fault caught. The run
+took 93.2 minutes and 708 CPU-minutes, with up to nine development runs sharing the 8 cores in its
+first 35 minutes. Rows marked (dev) are single runs without mismatch outside sign-off on the circuit
+before the OTA's reset-state change (commit 352d110): the INJ and ff_n40C_1v98 rows are `signoff sim
+benches/dev/whole.toml BENCH --corner C --samples 0` (2026-12-21, and `whole_tight.toml` at reltol
+1e-4), and the reads against skew are runs at tt at reltol 1e-4 named in `doc/design_review.rst`.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0937 | 0.0656 | 0.0983 |
-| detect_fast.sign_ok | 1 | 1 (+0.755 mV at +2 ps, -0.700 mV at -2 ps) | 1 (+0.289, -0.872 mV) | 1 (+0.577, -0.944 mV) |
-| detect_fast.idd_ua | at most 400 at tt | 194 | | |
-| detect_fast.sum_cm_drift_mv (plan: 30) | | 19.8 | 25.7 | 15.3 |
-| detect_slow.gain (mV/ps/cycle), reltol 1e-3 | at least 0.05, within 40% of tt | 0.0915 | 0.0635 | 0.0971 |
-| detect_slow reads at +2 and -2 ps, reltol 1e-3 | | +0.452, -0.351 mV | +0.224, -0.370 mV | +0.478, -0.321 mV |
-| detect_slow.idd_ua | at most 130 (stretch) | 92.9 | | |
-| zero_fast.residue_ps without mismatch, reltol 1e-3 | | 0.064 | 1.09 | 0.600 |
-| zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 5.41 to 30.2 ps | 1.36 to 55.8 ps | 3.16 to 36.7 ps |
-| reads against skew, -4 to +4 ps (dev, before the changes above) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
+| detect_fast.gain (mV/ps/cycle) | at least 0.05, within 40% of tt | 0.0940 | 0.0654 | 0.0993 |
+| detect_fast.sign_ok | 1 | 1 (+0.754 mV at +2 ps, -0.705 mV at -2 ps) | 1 (+0.279, -0.878 mV) | 1 (+0.591, -0.944 mV) |
+| detect_fast.idd_ua | at most 400 at tt | 301 | | |
+| detect_fast.sum_cm_drift_mv (plan: 30) | | 21.0 | 27.3 | 21.3 |
+| detect_slow.gain (mV/ps/cycle), reltol 1e-3 | at least 0.05, within 40% of tt | 0.0914 | 0.0634 | 0.0968 |
+| detect_slow reads at +2 and -2 ps, reltol 1e-3 | | +0.489, -0.313 mV | +0.238, -0.355 mV | +0.635, -0.161 mV |
+| detect_slow.idd_ua | at most 130 (stretch) | 120 | | |
+| zero_fast.residue_ps without mismatch, reltol 1e-3 (352d110) | | 0.064 | 1.09 | 0.600 |
+| zero_fast.residue_ps over ten samples, reltol 1e-3 | at most 0.5 | 1.13 to 27.4 ps | 6.69 to 68.9 ps | 4.82 to 31.2 ps |
+| reads against skew, -4 to +4 ps (dev, an earlier circuit) | | single-point gains within 2.1% of a line of 0.0977 mV/ps/cycle, residuals under 0.012 mV | | |
 | fast gain with INJ 0.3 ns early, late (dev, reltol 3e-4; tt early at 1e-4) | within 20% | +17.7%, -3.0%; +1.5% at 1e-4 | -6.9%, -3.9% | -10.4%, +2.0% |
 | detect_fast at ff_n40C_1v98 (dev, reltol 3e-4) | | gain 0.1088, reads +0.973 and -0.758 mV | | |
-| disturb.dv_held_mv over ten samples | at most 0.4 | 0.689 to 0.872 mV; 0.757 (no mismatch) | 64.2 to 66.8 mV | 1.16 to 1.26 mV |
-| ota_loop.pm_fast_deg / pm_slow_deg, OTA drawn | at least 60 | 80.5 / 79.5 | 80.8 / 79.6 | 79.9 / 78.8 |
-| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg, OTA drawn | at least 60 | 73.4 / 74.8 | 73.8 / 78.4 | 74.3 / 75.2 |
-| ota_loop.dc_gain_fast_db / slow, OTA drawn (plan: 80) | | 67.4 / 67.0 | 68.1 / 66.8 | 65.3 / 66.5 |
-| int_step.settle_ns, OTA and int_caps drawn | at most 80 | 61.7 | 55.4 | 70.0 |
+| disturb.dv_held_mv over ten samples | at most 0.4 | 0.689 to 0.872 mV; 0.757 (no mismatch, an earlier circuit) | 64.2 to 66.8 mV | 1.16 to 1.26 mV |
+| ota_loop.pm_fast_deg / pm_slow_deg, transfer, hold and reset | at least 60 | 69.9 / 68.1 | 69.2 / 69.7 | 67.8 / 66.3 |
+| ota_loop.pm_cm_fast_deg / pm_cm_slow_deg | at least 60 | 75.1 / 78.3 | 76.9 / 82.3 | 72.2 / 77.3 |
+| ota_loop.dc_gain_fast_db / slow (plan: 80) | | 57.7 / 59.3 | 59.1 / 59.6 | 54.0 / 58.3 |
+| int_step.settle_ns | at most 80 | 46.6 | 43.9 | 50.7 |
 | startup.settle_us | at most 2 | 0.96 | 1.18 | 0.78 |
 | seq_tb.failures / checks | 0 / at least 100 | 0 / 7345 (Icarus, no corner) | | |
 | seq_reset.unknown_outputs | 0 | 0 (Icarus, no corner) | | |
@@ -139,9 +139,10 @@ The zero_fast figures without mismatch are single runs of `signoff sim signoff/s
 zero_fast --corner C --samples 0` on commit 352d110 (2026-12-21), and the disturb figure without
 mismatch is the same kind of run of disturb at tt on the circuit before the ramp delay was cut.
 
-The detector reads the right sign at all three corners, with a fast gain of 0.066 to 0.098
+The detector reads the right sign at all three corners, with a fast gain of 0.065 to 0.099
 mV/ps/cycle and a slow one of 0.063 to 0.097, both 30% under typical at the slow corner, where the
-tap's slope at t_s is lowest. Under mismatch the zero-skew reads are still several ps to tens of ps.
+tap's slope at t_s is lowest. The OTA's differential margins are set by the reset state, where the
+integrator is a unity-gain buffer (failure note on the phase margin in reset). Under mismatch the zero-skew reads are still several ps to tens of ps.
 Switching the mismatch off block by block showed that it comes from inside the IP but from none of
 the OTA, sw_array and inj_net alone, which leaves int_caps, the bias cell and the phase buffers
 (`doc/attempts/zero_skew.md`, review row F8). The disturbance of the channels' held samples is over
@@ -153,7 +154,7 @@ is `doc/design_review.rst`.
 | Layout | |
 |---|---|
 | int_caps, 56.2 x 20.8 um | ![int_caps](doc/img/int_caps.png) |
-| OTA, 132.4 x 54.4 um | ![ota](doc/img/ota.png) |
+| OTA, 111.6 x 58.2 um | ![ota](doc/img/ota.png) |
 
 The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout).
 
@@ -165,13 +166,14 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 | detect_slow (reltol 1e-3) | 28.0 | `/usr/bin/time signoff sim signoff/skewdet.toml detect_slow --corner tt --samples 0` on commit c2e21e5, 2026-12-21, sharing the machine with the clean-clone CI run |
 | detect_slow at reltol 3e-4 | 39.1 | as zero_fast at reltol 3e-4 above, detect_slow |
 | disturb, one sample (reltol 1e-4, steps up to 1 ns) | 6.3 | `/usr/bin/time signoff sim signoff/skewdet.toml disturb --corner tt --samples 0` on a copy with the 1 ns step, 2026-12-21, about ten runs sharing the 8 cores (7.0 with 0.1 ns steps in the same conditions) |
-| ota_loop | 0.31 | `signoff sim signoff/skewdet.toml ota_loop --corner tt`, 2026-12-20, reltol 1e-4, OTA schematic |
-| int_step | 0.25 | as above, int_step |
-| startup | 0.08 | as above, startup |
-| seq_tb, seq_reset | 0.02 each | as above |
-| signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 3.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1`, 2026-12-21, shared machine |
-| signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners) | 4.8 | `signoff run signoff/ota.toml -j 2`, 2026-12-21, shared machine, before the planted fault moved there |
-| whole `.ci/run` | 803 CPU-minutes, 131 minutes wall | the clean-clone run of 352d110 described under Results, 8 cores, with up to twelve development runs sharing the machine |
+| ota_loop | 1.49 | `/usr/bin/time signoff sim signoff/skewdet.toml ota_loop --corner tt --samples 0` on commit a1d0987, 2026-12-22, OTA and int_caps drawn, beside the clean-clone CI run's eight whole-circuit runs |
+| int_step | 1.03 | as ota_loop above, int_step |
+| startup | 0.30 | as ota_loop above, startup |
+| seq_tb, seq_reset | 0.02 each | `signoff sim signoff/skewdet.toml seq_tb` and `seq_reset`, 2026-12-20 |
+| signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 2.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1` on commit a1d0987, 2026-12-22, beside the clean-clone CI run's whole-circuit runs |
+| signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners, the planted fault) | 10.4 | `/usr/bin/time signoff run signoff/ota.toml -j 1`, as int_caps.toml above |
+| whole `.ci/run` | 708 CPU-minutes, 93.2 minutes wall | the clean-clone run of a1d0987 described under Results, 8 cores, with up to nine development runs sharing the machine in its first 35 minutes |
+| whole `.ci/run` of the circuit before the OTA's reset-state change | 803 CPU-minutes, 131 minutes wall | the clean-clone run of 352d110, 8 cores, with up to twelve development runs sharing the machine |
 | whole `.ci/run` of the previous circuit | 749 CPU-minutes, 105.5 minutes wall | the clean-clone run of c2e21e5, 8 cores, with a sw_array layout run on two cores for its first 35 minutes and one detect_slow run for its last 25 |
 | whole `.ci/run` before the changes of the failure note on the CI time at landing | 1024 CPU-minutes, 135.9 minutes wall | the clean-clone run of 58457a3, 8 cores, nothing else running |
 
@@ -213,7 +215,7 @@ make test     # the project's own tests
 | `benches/detect_slow.sp` | the same figures, slow, +2 and -2 ps |
 | `benches/zero_fast.sp` | residue_ps (whole circuit, fast, 0 and +2 ps with the tone in one transient, 10 mismatch samples) |
 | `benches/disturb.sp` | dv_held_mv (a channel's held samples, running detector against a stopped one) |
-| `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds, both feedback factors and chop states |
+| `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds, in the transfer, the hold and the reset, both chop states |
 | `benches/int_step.sp` | settle_ns, 0.1% settling of an integrator step, fast |
 | `benches/startup.sp` | settle_us after a supply ramp |
 | `scripts/seq_sim.py tb`, `reset` | the sequencer's self-checking bench and reset test in Icarus |
@@ -228,5 +230,6 @@ VCM_B (`benches/common/initial.spice`), since the operating point leaves them ne
 track would otherwise pull the taps down for the rest of the run. The decks in `benches/dev/` are
 development runs behind the review table, run with `signoff sim benches/dev/review.toml BENCH
 --corner tt --samples 0` (and `top.toml`, `tight.toml`, `inj.toml`, `int_dev.toml`, `cpu.toml` for
-the blocks, `crossings.toml` for the crossed corners and `whole.toml` and `whole_tight.toml` for the
-whole detector at crossed corners and with INJ moved); they are not part of sign-off.
+the blocks, `crossings.toml` for the crossed corners, `crossings_drawn.toml` for them with int_caps
+and the OTA drawn, and `whole.toml` and `whole_tight.toml` for the whole detector at crossed corners
+and with INJ moved); they are not part of sign-off.

@@ -14,13 +14,14 @@ supply and temperature (last section):
 | ff_125C_1v98_rchigh | ff | 1.98 | 125 | high |
 
 Each run is `signoff sim benches/dev/crossings.toml BENCH --corner C --samples 0` of 2026-12-21,
-at reltol 1e-4; the locked corners of the same configuration give the comparison. The blocks and their benches are the OTA (ota_loop), int_caps with the OTA
+at reltol 1e-4, except those of the OTA section, which are of 2026-12-22 with the OTA and int_caps
+drawn (`benches/dev/crossings_drawn.toml`); the locked corners of the same configuration give the comparison. The blocks and their benches are the OTA (ota_loop), int_caps with the OTA
 (int_step), the bias cell (startup), sw_array (`benches/dev/sw_timing.sp`) and inj_net
 (`benches/dev/inj_ramp.sp`). The sequencer has no corner.
 
 ## What failed
 
-One case failed, and it was mended. With the OTA's new low-threshold input pair, startup at
+Two cases failed, and both were mended. With the OTA's new low-threshold input pair, startup at
 ss_n40C_1v62_rclow stopped (ngspice exit code 1): the fast OTA latched with both outputs at
 1.03 V, since its pfet_01v8 input-range clamps no longer turned on before the pair turned off
 at −40 C. The clamps now use the pair's device type and body, and the same run starts in
@@ -29,21 +30,35 @@ a crossed corner added to signoff/skewdet.toml would also run every locked row t
 corner there, among them sign_fast with a whole-circuit transient, so the case is kept in this
 configuration and in the review table (row F2).
 
+Once ota_loop held the reset state, two slow, cold crossings missed 60 deg with the OTA and int_caps
+drawn, on intermediate circuits: ss_n40C_1v62_rclow read 57.2 deg fast and 58.7 slow, and
+ss_n40C_1v98 59.0 deg fast. The reset switches, the OTA's wiring on FP and FN and the nulling
+resistor were changed for them (failure note on the phase margin in reset, review row F11); the
+table below is of the final circuit.
+
 ## OTA, integrator and bias
 
-With the final OTA (schematic). Limits: margins at least 60 deg, settle_ns at most 80, startup
-at most 2 us.
+With the OTA and int_caps drawn: `signoff sim benches/dev/crossings_drawn.toml BENCH --corner C
+--samples 0`, 2026-12-22, on the circuit of the failure note on the phase margin in reset. The runs
+were made from an uncommitted copy with the same corners and cells; startup at ss_n40C_1v98,
+repeated from the committed file, read the same 1.24835 us. The margins include
+the reset state. Limits: margins at least 60 deg, settle_ns at most 80, startup at most 2 us.
 
 | Corner | PM fast / slow (deg) | CM PM fast / slow (deg) | DC gain fast (dB) | settle_ns | startup (us) |
 |---|---|---|---|---|---|
-| ss_n40C_1v98 | 80.9 / 78.6 | 80.8 / 79.7 | 70.9 | 44.2 | 1.25 |
-| ff_125C_1v62 | 80.0 / 78.7 | 80.8 / 80.2 | 63.9 | 67.7 | 0.73 |
-| ss_n40C_1v62_rclow | 79.0 / 78.5 | 76.2 / 76.2 | 70.0 | 41.4 | 0.59 |
-| ff_125C_1v98_rchigh | 80.9 / 78.6 | 82.5 / 79.9 | 67.8 | 71.4 | 1.51 |
+| ss_n40C_1v98 | 65.0 / 71.1 | 80.2 / 83.6 | 60.6 | 40.5 | 1.25 |
+| ff_125C_1v62 | 68.0 / 66.0 | 72.3 / 79.4 | 44.6 | 54.3 | 0.73 |
+| ss_n40C_1v62_rclow | 61.6 / 60.7 | 68.9 / 77.4 | 59.1 | 35.4 | 0.59 |
+| ff_125C_1v98_rchigh | 76.9 / 74.2 | 78.5 / 81.5 | 54.0 | 62.0 | 1.51 |
+| ss_125C_1v62 | 73.6 / 67.3 | 78.4 / 81.2 | 47.7 | 54.7 | not run |
+| tt_125C_1v62 | 71.1 / 66.2 | 75.4 / 80.4 | 47.3 | 54.8 | not run |
+| ff_n40C_1v98 | 68.2 / 67.4 | 71.7 / 75.4 | 59.8 | 36.1 | not run |
 
-Every row holds at the crossed corners. The slowest settling (71.4 ns) and start-up (1.51 us) are
-at fast transistors with high resistors and caps, and the lowest DC gain (63.9 dB) at fast, hot and
-low supply, where the pair's drain has the least room.
+Every row holds at these crossings. The reset-state margin is lowest at slow transistors and cold
+with low resistors and caps (61.6 and 60.7 deg), where the reset and chopper switches are weakest
+and the nulling resistor lowest; the slowest step (62.0 ns) and start-up (1.51 us) are at fast
+transistors with high resistors and caps, and the lowest DC gain (44.6 dB) at fast, hot and low
+supply.
 
 ## Switch array
 

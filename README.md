@@ -107,10 +107,11 @@ judged sampling windows), 2026-12-22. It ended SIGNOFF PASS for int_caps and the
 OTA fault caught by LVS) and SIGNOFF OPEN for skewdet, exit 0, with every spec miss on the pending
 list, both gain-spread goals met (0.305 fast, 0.306 slow) and the sequencer fault caught. The run
 took 93.2 minutes and 708 CPU-minutes, with up to nine development runs sharing the 8 cores in its
-first 35 minutes. Rows marked (dev) are single runs without mismatch outside sign-off on the circuit
-before the OTA's reset-state change (commit 352d110): the INJ and ff_n40C_1v98 rows are `signoff sim
-benches/dev/whole.toml BENCH --corner C --samples 0` (2026-12-21, and `whole_tight.toml` at reltol
-1e-4), and the reads against skew are runs at tt at reltol 1e-4 named in `doc/design_review.rst`.
+first 35 minutes. Rows marked (dev) are single runs without mismatch outside sign-off on earlier
+circuits: the INJ and ff_n40C_1v98 rows are `signoff sim benches/dev/whole.toml BENCH --corner C
+--samples 0` on commit 352d110, before the OTA's reset-state change (2026-12-21, and
+`whole_tight.toml` at reltol 1e-4), and the reads against skew are runs at tt at reltol 1e-4 named in
+`doc/design_review.rst`, on a circuit before that one.
 
 | Figure | Limit | tt | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
@@ -142,7 +143,8 @@ mismatch is the same kind of run of disturb at tt on the circuit before the ramp
 The detector reads the right sign at all three corners, with a fast gain of 0.065 to 0.099
 mV/ps/cycle and a slow one of 0.063 to 0.097, both 30% under typical at the slow corner, where the
 tap's slope at t_s is lowest. The OTA's differential margins are set by the reset state, where the
-integrator is a unity-gain buffer (failure note on the phase margin in reset). Under mismatch the zero-skew reads are still several ps to tens of ps.
+integrator is a unity-gain buffer (failure note on the phase margin in reset). Under mismatch the
+zero-skew reads are still several ps to tens of ps.
 Switching the mismatch off block by block showed that it comes from inside the IP but from none of
 the OTA, sw_array and inj_net alone, which leaves int_caps, the bias cell and the phase buffers
 (`doc/attempts/zero_skew.md`, review row F8). The disturbance of the channels' held samples is over

@@ -61,7 +61,7 @@ Magic also extracts 2.85 fF between the plates of each Cf beside the MIM device 
 metal4-over-metal3 overlap and fringe rules. We have not checked how much of it the MIM model
 already holds. It adds about 9% to the feedback capacitance, and the extracted integrator's step
 is 90.4 mV at tt against 98.7 mV on the schematic in the same bench (Results below). The detection
-gain drops by about as much with int_caps drawn.
+gain drops by about as much with int_caps drawn (pending row int_caps-cf-fringe).
 
 ### Results
 
@@ -80,9 +80,10 @@ benches/dev/int_dev.toml int_step --corner C --samples 0` on the same commit (20
 | int_step.x_reset_mv, extracted (mV) | | -2.60 | -2.47 | -2.75 |
 | int_step.reset_settle_ns, extracted (ns) | | 11.2 | 9.2 | 13.6 |
 
-X in reset holds the bench's 2 mV offset. After RST falls it moves by another 0.5 to 0.75 mV with
-int_caps drawn and settles within 0.1 mV in 9 to 14 ns; on the schematic, at tt and ff_125C_1v98, it stays within 0.1 mV
-(reset_settle_ns 0). The read takes both its ends after the release.
+With int_caps drawn, X settles after the release at -2.47 to -2.75 mV, beyond the bench's 2 mV
+offset, and comes within 0.1 mV of that level in 9 to 14 ns; on the schematic, at tt and
+ff_125C_1v98, it settles at -2.06 mV and never leaves that band (reset_settle_ns 0). The read takes
+both its ends after the release.
 
 ## OTA
 

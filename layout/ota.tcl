@@ -250,7 +250,11 @@ set ymax [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
 
 # Miller caps and nulling resistors, mirrored about the axis
 set cap_top [expr {$ymin - 1.5}]
-set cap_y [expr {$cap_top - 3.7}]
+# Miller caps: side cw; the PCell is cw + 1.86 um wide and cw + 0.4 um tall about its centre, and
+# its top plate is reached cw/2 - 0.2 um from the centre
+set cw 7
+set ch [expr {$cw / 2.0 + 0.2}]
+set cap_y [expr {$cap_top - $ch}]
 # nulling resistors: body length rl; they keep their top where the caps' top is and reach below
 # them. rh is half the PCell's height (3.91 um at 2 um of body), rc the heads' contacts from centre.
 set rl 7
@@ -264,15 +268,16 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
 
     # cap: top plate on Z, bottom plate on the output
     set cx [expr {$side * 9.0}]
-    box [g [expr {$cx - 4.43}]]um [g [expr {$cap_y - 3.7}]]um [g [expr {$cx - 4.43}]]um [g [expr {$cap_y - 3.7}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 7 l 7
+    set cwx [expr {$cw / 2.0 + 0.93}]
+    box [g [expr {$cx - $cwx}]]um [g [expr {$cap_y - $ch}]]um [g [expr {$cx - $cwx}]]um [g [expr {$cap_y - $ch}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cw l $cw
     if {$side > 0} {
         select cell $name
         sideways
         select clear
     }
-    set zx [expr {$cx + $side * 3.3}]
-    rect metal4 [expr {$zx - 0.3}] [expr {$cap_y + 2.5}] [expr {$zx + 0.3}] [expr {$cap_top + 2.0}]
+    set zx [expr {$cx + $side * ($cw / 2.0 - 0.2)}]
+    rect metal4 [expr {$zx - 0.3}] [expr {$cap_y + $ch - 1.2}] [expr {$zx + 0.3}] [expr {$cap_top + 2.0}]
     via via3 $zx [expr {$cap_top + 1.7}] 0.4
     riser $z $zx [expr {$cap_top + 1.7}]
     set ox [expr {$cx - $side * 2.5}]
@@ -295,7 +300,7 @@ foreach {name res side} {CCP RZP -1 CCN RZN 1} {
 }
 
 # rails
-set rail_n0 [expr {min($cap_y - 3.7, $res_y - $rh) - 1.5}]
+set rail_n0 [expr {min($cap_y - $ch, $res_y - $rh) - 1.5}]
 set rail_n1 [expr {$rail_n0 - 1.5}]
 set rail_p0 [expr {$ymax + 1.0}]
 set rail_p1 [expr {$rail_p0 + 1.5}]

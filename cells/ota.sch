@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1960 660 0 0 {name=l50 lab=NB}
 C {devices/lab_pin.sym} 2000 690 0 0 {name=l51 lab=VSSA}
 C {devices/lab_pin.sym} 2000 660 0 0 {name=l52 lab=VSSA}
 T {fixed load 1.2 uA, long for gain} 2030 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MLP2 W=4.1 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MLP2 W=4.4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 320 890 0 0 {name=l53 lab=FP}
 C {devices/lab_pin.sym} 280 920 0 0 {name=l54 lab=NBF}
 C {devices/lab_pin.sym} 320 950 0 0 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l56 lab=VSSA}
-T {fast leg 5.7 uA} 350 960 0 0 0.25 0.25 {}
+T {fast leg 6 uA, sized so that the CMFB sits mid-range at tt and the output common mode stays within 70 mV of VOCM over the corners} 350 960 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 920 0 0 {name=MLP3 W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1160 890 0 0 {name=l61 lab=FN}
 C {devices/lab_pin.sym} 1120 920 0 0 {name=l62 lab=NB}
 C {devices/lab_pin.sym} 1160 950 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 1160 920 0 0 {name=l64 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 920 0 0 {name=MLN2 W=4.1 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 920 0 0 {name=MLN2 W=4.4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

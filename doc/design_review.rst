@@ -509,8 +509,8 @@ Corner work
 
 The cases below came from the runs at ss_n40C_1v62 and ff_125C_1v98, the crossed corners
 (doc/attempts/crossings.md) and the first drawn blocks. They changed no part of the architecture,
-so no new review of the plan was made. Every run is of 2026-12-21, with the sign-off options of
-signoff/skewdet.toml unless a row says otherwise.
+so no new review of the plan was made. Every run is of 2026-12-21 (from row F11 on, 2026-12-22),
+with the sign-off options of signoff/skewdet.toml unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -565,8 +565,8 @@ signoff/skewdet.toml unless a row says otherwise.
        fixed loads and the CMFB can sink, and the fast OTA's outputs fell to 84 mV (failure note on
        the fingered tail).
      - serious (not sized yet)
-     - Open: re-balance the fixed loads against the tail with margin for mismatch (pending row
-       ota-balance).
+     - Fixed loads re-balanced over the corners (row F13); the fingered tail and mismatch not
+       rerun on them (pending row ota-balance).
      - ota_loop with MT2 split on a copy of the netlist, 27.5 dB fast at ff_125C_1v98.
    * - F6
      - Magic extracts 2.85 fF between each Cf's plates beside the MIM device, about 9% of Cf; the
@@ -622,3 +622,15 @@ signoff/skewdet.toml unless a row says otherwise.
      - Pair 18/0.6, drivers, loads L 0.5, nulling 0.35 x 7, Miller 7 x 7, MR 3 um, less FP wiring
        (failure note on the phase margin in reset).
      - ota_loop, both cells drawn; crossings.
+   * - F12
+     - Step at 1.62 V, 125 C: 91.2 ns (ss), 81.1 (tt).
+     - serious
+     - OTA of row F11; both corners added to signoff/int_caps.toml (failure note on the step at
+       low supply and heat).
+     - int_caps.toml, OTA drawn.
+   * - F13
+     - Reset output common mode 135 mV under VOCM (ss_125C_1v62); start-up fails.
+     - serious
+     - Fast fixed loads 4.1 to 4.4 um: CMFB mid-range at tt (failure note on the output common
+       mode when hot).
+     - startup, int_margins at fifteen corners; int_caps.toml.

@@ -222,13 +222,13 @@ set gap_n 1.2
 set nr [row 1 [expr {$gap_n / 2.0}] $gap_n {
     {MLN3 nfet_01v8     2    1   1 CMC  VSSA FN   VSSA}
     {MLN1 nfet_01v8     1    2   1 NB   VSSA FN   VSSA}
-    {MLN2 nfet_01v8     4.1  2   1 NBF  VSSA FN   VSSA}
+    {MLN2 nfet_01v8     4.4  2   1 NBF  VSSA FN   VSSA}
     {MDN  nfet_01v8_lvt 3.75 0.5 4 FN   VSSA OUTN VSSA}
 }]
 set nl [row -1 [expr {-$gap_n / 2.0}] $gap_n {
     {MLP3 nfet_01v8     2    1   1 CMC  VSSA FP   VSSA}
     {MLP1 nfet_01v8     1    2   1 NB   VSSA FP   VSSA}
-    {MLP2 nfet_01v8     4.1  2   1 NBF  VSSA FP   VSSA}
+    {MLP2 nfet_01v8     4.4  2   1 NBF  VSSA FP   VSSA}
     {MDP  nfet_01v8_lvt 3.75 0.5 4 FP   VSSA OUTP VSSA}
 }]
 # speed select NMOS left of its PMOS, clear of their drops

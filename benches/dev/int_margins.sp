@@ -1,4 +1,4 @@
-int_margins: OTA saturation margins, V_DS - V_DSAT of every analog device, fast and slow
+int_margins: OTA saturation margins, V_DS - V_DSAT of every analog device, and the output common mode, fast and slow
 
 * The integrator sits in reset (Cf shorted), which is its own DC state; both speeds side by side.
 * Run with --schematic so that the device names stay as drawn.
@@ -31,6 +31,15 @@ xs flo vdda pol chop rst integ
 op
 echo "node levels: fast VOCM $&v(xf.vocm) VCM_B $&v(xf.vcm_b) OUT $&v(xf.outp) $&v(xf.outn) SUM $&v(xf.sum_p) TAIL $&v(xf.xota.tail) FP $&v(xf.xota.fp) CS1 $&v(xf.xota.cs1) CMC $&v(xf.xota.cmc) PB $&v(xf.pb) NB $&v(xf.nb)"
 echo "node levels: slow VOCM $&v(xs.vocm) VCM_B $&v(xs.vcm_b) OUT $&v(xs.outp) $&v(xs.outn) SUM $&v(xs.sum_p) TAIL $&v(xs.xota.tail) FP $&v(xs.xota.fp) CS1 $&v(xs.xota.cs1) CMC $&v(xs.xota.cmc) PB $&v(xs.pb) NB $&v(xs.nb)"
+* output common mode against VOCM, and the share of the CMFB's tail steered into the CMC diode
+* (0.5 is mid-range)
+foreach side f s
+  let cm_mv = 1000*((v(x{$side}.outp) + v(x{$side}.outn))/2 - v(x{$side}.vocm))
+  let itail = @m.x{$side}.xota.xmc1.msky130_fd_pr__pfet_01v8[id] + @m.x{$side}.xota.xmc2.msky130_fd_pr__pfet_01v8[id] + @m.x{$side}.xota.xmc3.msky130_fd_pr__pfet_01v8[id] + @m.x{$side}.xota.xmc4.msky130_fd_pr__pfet_01v8[id]
+  let steer = @m.x{$side}.xota.xmcx.msky130_fd_pr__nfet_01v8[id] / itail
+  echo "out_cm_{$side}_mv = $&cm_mv"
+  echo "cmfb_steer_{$side} = $&steer"
+end
 foreach side f s
   foreach dev mlp1 mlp2 mlp3 mln1 mln2 mln3 mcx mcy
     let id = @m.x{$side}.xota.x{$dev}.msky130_fd_pr__nfet_01v8[id]

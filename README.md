@@ -10,13 +10,13 @@ converts, and delivers the result as an analog integrator output.
 A reference clock is injected into the common mode of the AC-coupled input. A current-starved
 driver, started through a short RC delay, drives node X between the two common-mode resistors, so
 the taps ramp by 120 to 155 mV at 26 to 38 mV/ns. Each ramp begins with a step of about 25 mV, the
-driver's current through the coupling caps into the 50 ohm source. Over the locked corners and every
-crossing of supply, temperature and passives the ramp starts 1.0 to 1.9 ns before t_s, so t_s lies
-past that step on the straight part of the ramp (`benches/dev/inj_ramp.sp`,
-`doc/attempts/crossings.md`). The cells never see the differential input. They track two common-mode
-taps, each the midpoint of a pair of 2 pF MIM caps from VINP and VINN: CMT_R for the four replica
-cells and CMT_F for the reference cell. Each tap is held at VCM_B through 2 MOhm, and the two are
-tied by a 5 kOhm link so that their levels stay together.
+driver's current through the coupling caps into the 50 ohm source. Over the locked corners, every
+crossing of supply and temperature and the two of passives against transistors, the ramp starts 1.0
+to 1.9 ns before t_s, so t_s lies past that step on the straight part of the ramp
+(`benches/dev/inj_ramp.sp`, `doc/attempts/crossings.md`). The cells never see the differential
+input. They track two common-mode taps, each the midpoint of a pair of 2 pF MIM caps from VINP and
+VINN: CMT_R for the four replica cells and CMT_F for the reference cell. Each tap is held at VCM_B
+through 2 MOhm, and the two are tied by a 5 kOhm link so that their levels stay together.
 
 A replica cell on the channel's own sampling clock PHI_SH[k] and the reference cell on the central
 strobe PHI_REF sample their taps on their bottom plates, each against its own local reference (20 pF
@@ -93,7 +93,7 @@ no settling.
 | PHI_SH0..PHI_SH3 | in | channel sampling clocks (sampling gates of the replica cells) |
 | PHI_REF | in | central reference strobe, one pulse per injection |
 | INJ, INJ_EN, EN0..4, ISO0..4, JOIN0..4, XFR0..4, POL, CHOP, RST, FAST | in | sequencer phases (index 4 is the reference cell) |
-| OUTP, OUTN | out | integrator output |
+| OUTP, OUTN | out | integrator output. The figures hold for 100 fF on each output. |
 | VDDA, VSSA, VDDD, VSSD | supply | 1.62 to 1.98 V analog and logic supplies |
 
 ## Results
@@ -148,15 +148,30 @@ zero-skew reads are still several ps to tens of ps.
 Switching the mismatch off block by block showed that it comes from inside the IP but from none of
 the OTA, sw_array and inj_net alone, which leaves int_caps, the bias cell and the phase buffers
 (`doc/attempts/zero_skew.md`, review row F8). The disturbance of the channels' held samples is over
-its limit at every corner. The crossed corners of temperature, supply and passives were run outside
-CI (`doc/attempts/crossings.md`). Every open item is listed with its figures in `signoff/pending`,
-which CI prints. How the design got here is in `doc/failures/`, and the review table with its runs
-is `doc/design_review.rst`.
+its limit at every corner.
+
+startup.settle_us covers the bias cell's mirrors, VOCM, the OTA and the integrator. VCM_B, loaded by
+the switch array's local references, and the common-mode taps do not settle within 2 us of the
+supply ramp.
+
+Outside CI, each block's shortest bench was run at four crossed corners: ss_n40C_1v98, ff_125C_1v62
+and the two crossings of passives against transistors, ss_n40C_1v62_rclow and ff_125C_1v98_rchigh.
+ota_loop and int_step with both cells drawn were also run at ss_125C_1v62, tt_125C_1v62,
+ss_125C_1v98 and ff_n40C_1v98, start-up and the OTA's DC levels at every crossing of supply and
+temperature, the injection network's ramp at every crossing, and detect_fast at ff_n40C_1v98
+(`doc/attempts/crossings.md`; detect_fast on commit 352d110, before the OTA's reset-state change,
+the block benches on the blocks as they are now). Every locked row that these runs judge held in
+them. In CI, `signoff/int_caps.toml` also judges the integrator step and start-up at ss_125C_1v62,
+tt_125C_1v62 and ss_125C_1v98, where the step settles in 61.6, 58.9 and 57.6 ns against 80 and
+start-up takes 1.31, 1.00 and 1.39 us (`signoff run signoff/int_caps.toml`, 2026-12-22, on the
+circuit of these results). Every open item is listed with its figures in `signoff/pending`, which CI
+prints. How the design got here is in `doc/failures/`, and the review table with its runs is
+`doc/design_review.rst`.
 
 | Layout | |
 |---|---|
 | int_caps, 56.2 x 20.8 um | ![int_caps](doc/img/int_caps.png) |
-| OTA, 111.6 x 58.2 um | ![ota](doc/img/ota.png) |
+| OTA, 111.6 x 58.5 um | ![ota](doc/img/ota.png) |
 
 The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout).
 
@@ -172,7 +187,7 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` with KLayout
 | int_step | 1.03 | as ota_loop above, int_step |
 | startup | 0.30 | as ota_loop above, startup |
 | seq_tb, seq_reset | 0.02 each | `signoff sim signoff/skewdet.toml seq_tb` and `seq_reset`, 2026-12-20 |
-| signoff/int_caps.toml, whole (DRC, LVS, extraction, int_step at three corners) | 2.4 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1` on commit a1d0987, 2026-12-22, beside the clean-clone CI run's whole-circuit runs |
+| signoff/int_caps.toml, whole (DRC, LVS and extraction of int_caps and the OTA, int_step and startup at six corners) | 5.6 | `/usr/bin/time signoff run signoff/int_caps.toml -j 1` on the circuit of these results, 2026-12-22, nothing else running |
 | signoff/ota.toml, whole (DRC, LVS, extraction, ota_loop at three corners, the planted fault) | 10.4 | `/usr/bin/time signoff run signoff/ota.toml -j 1`, as int_caps.toml above |
 | whole `.ci/run` | 708 CPU-minutes, 93.2 minutes wall | the clean-clone run of a1d0987 described under Results, 8 cores, with up to nine development runs sharing the machine in its first 35 minutes |
 | whole `.ci/run` of the circuit before the OTA's reset-state change | 803 CPU-minutes, 131 minutes wall | the clean-clone run of 352d110, 8 cores, with up to twelve development runs sharing the machine |
@@ -219,9 +234,9 @@ make test     # the project's own tests
 | `benches/disturb.sp` | dv_held_mv (a channel's held samples, running detector against a stopped one) |
 | `benches/ota_loop.sp` | phase margins of the differential and common-mode loops, both speeds, in the transfer, the hold and the reset, both chop states |
 | `benches/int_step.sp` | settle_ns, 0.1% settling of an integrator step, fast |
-| `benches/startup.sp` | settle_us after a supply ramp |
+| `benches/startup.sp` | settle_us of the bias cell, VOCM, the OTA and the integrator after a supply ramp |
 | `scripts/seq_sim.py tb`, `reset` | the sequencer's self-checking bench and reset test in Icarus |
-| `signoff/int_caps.toml` | int_caps as drawn: DRC, LVS, and int_step on its extracted netlist |
+| `signoff/int_caps.toml` | int_caps and the OTA as drawn: DRC, LVS, and int_step and startup on their extracted netlists at the locked corners and at ss_125C_1v62, tt_125C_1v62 and ss_125C_1v98 |
 | `signoff/ota.toml` | the OTA as drawn: DRC, LVS, and ota_loop on its extracted netlist |
 
 `scripts/read_figures.py` turns the whole-circuit waveforms into gain, sign, residue and the tap

@@ -87,7 +87,7 @@ both its ends after the release.
 
 ## OTA
 
-The OTA (`layout/ota.tcl`, built by `make layout` into `build/layout/ota.gds`) is drawn from the kit's Magic PCells in two rows around one routing channel. The PMOS sit in a row above the channel and the NMOS hang below it, each device in its own guard ring. Every diffusion strip, gate and guard ring drops straight into the channel in metal1 and lands with a via on its net's metal2 track, so the fingers of one device are joined on their track. The Miller caps and nulling resistors form a third row under the NMOS and reach the channel in metal3; the 7 um resistors start level with the caps' top edge and reach below them, with FP and FN on their upper heads, whose risers are the shorter. VDDA runs along the top and VSSA along the bottom, both in metal3, and each is strapped to its channel track at both ends. The block is 111.6 by 58.2 um (6495 um²).
+The OTA (`layout/ota.tcl`, built by `make layout` into `build/layout/ota.gds`) is drawn from the kit's Magic PCells in two rows around one routing channel. The PMOS sit in a row above the channel and the NMOS hang below it, each device in its own guard ring. Every diffusion strip, gate and guard ring drops straight into the channel in metal1 and lands with a via on its net's metal2 track, so the fingers of one device are joined on their track. The Miller caps and nulling resistors form a third row under the NMOS and reach the channel in metal3; the 7 um resistors start level with the caps' top edge and reach below them, with FP and FN on their upper heads, whose risers are the shorter. VDDA runs along the top and VSSA along the bottom, both in metal3, and each is strapped to its channel track at both ends. The block is 111.6 by 58.5 um (6529 um²).
 
 Both rows are built outwards from one vertical axis. In the PMOS row the input pair MIP and MIN sit on either side of the axis, MIN drawn flipped so that the pair is a mirror image and both gates leave toward the axis. They are followed outwards by the clamps, the tails (MT1 on the left, MT2 on the right) and the output loads. The speed-select devices are at the left end of both rows and the CMFB sense pairs and their tails at the right end, with each sense pair in its own well on CS1 or CS2. In the NMOS row the first-stage loads sit on the axis (MLP3, MLP1, MLP2 to the left, their MLN copies to the right) with the drivers outside them and the CMFB diodes at the right end. The two caps and the two resistors are mirror images about the axis, and every track runs in the channel, so the two halves see the same wiring.
 

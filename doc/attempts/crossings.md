@@ -3,8 +3,9 @@
 The locked corners pair slow transistors with cold, low supply and high resistors and caps, and
 fast transistors with hot, high supply and low resistors and caps. We ran each block's shortest
 bench once at four other combinations that the specification's ranges allow, outside CI, through
-`benches/dev/crossings.toml`, and the injection network's bench also at every other crossing of
-supply and temperature (last section):
+`benches/dev/crossings.toml`; the OTA's and the integrator's benches also at ss_125C_1v62,
+tt_125C_1v62, ss_125C_1v98 and ff_n40C_1v98, start-up and the OTA's DC levels at every crossing of
+supply and temperature, and the injection network's bench at every crossing as well (last section):
 
 | Corner | Transistors | Supply (V) | Temperature (C) | Resistors and caps |
 |---|---|---|---|---|
@@ -21,7 +22,7 @@ drawn (`benches/dev/crossings_drawn.toml`); the locked corners of the same confi
 
 ## What failed
 
-Two cases failed, and both were mended. With the OTA's new low-threshold input pair, startup at
+Four cases failed, and all were mended. With the OTA's new low-threshold input pair, startup at
 ss_n40C_1v62_rclow stopped (ngspice exit code 1): the fast OTA latched with both outputs at
 1.03 V, since its pfet_01v8 input-range clamps no longer turned on before the pair turned off
 at −40 C. The clamps now use the pair's device type and body, and the same run starts in
@@ -29,6 +30,17 @@ at −40 C. The clamps now use the pair's device type and body, and the same run
 a crossed corner added to signoff/skewdet.toml would also run every locked row that names no
 corner there, among them sign_fast with a whole-circuit transient, so the case is kept in this
 configuration and in the review table (row F2).
+
+The integrator step at 1.62 V and 125 C, first run on commit e3bab5d with int_caps and the OTA
+drawn, settled in 91.2 ns at ss_125C_1v62 and 81.1 ns at tt_125C_1v62, against 80. The OTA of the
+failure note on the phase margin in reset mended it (failure note on the step at low supply and
+heat, review row F12).
+
+Start-up at ss_125C_1v62 and ss_125C_1v98 stopped on commit 71fbd25 at a wrong operating point: in
+reset the fast OTA's output common mode sat 135 and 130 mV under VOCM, where the CMFB had run out of
+range. The fast fixed loads were widened (failure note on the output common mode when hot, review
+row F13). These three crossings are now corners of `signoff/int_caps.toml`, so CI judges the
+integrator step and start-up there.
 
 Once ota_loop held the reset state, two slow, cold crossings missed 60 deg with the OTA and int_caps
 drawn, on intermediate circuits: ss_n40C_1v62_rclow read 57.2 deg fast and 58.7 slow, and
@@ -39,26 +51,51 @@ table below is of the final circuit.
 ## OTA, integrator and bias
 
 With the OTA and int_caps drawn: `signoff sim benches/dev/crossings_drawn.toml BENCH --corner C
---samples 0`, 2026-12-22, on the circuit of the failure note on the phase margin in reset. The runs
-were made from an uncommitted copy with the same corners and cells; startup at ss_n40C_1v98,
-repeated from the committed file, read the same 1.24835 us. The margins include
-the reset state. Limits: margins at least 60 deg, settle_ns at most 80, startup at most 2 us.
+--samples 0`, 2026-12-22, on the present circuit (the fixed loads of the failure note on the output
+common mode when hot). The margins include the reset state. Limits: margins at least 60 deg,
+settle_ns at most 80, startup at most 2 us.
 
 | Corner | PM fast / slow (deg) | CM PM fast / slow (deg) | DC gain fast (dB) | settle_ns | startup (us) |
 |---|---|---|---|---|---|
-| ss_n40C_1v98 | 65.0 / 71.1 | 80.2 / 83.6 | 60.6 | 40.5 | 1.25 |
-| ff_125C_1v62 | 68.0 / 66.0 | 72.3 / 79.4 | 44.6 | 54.3 | 0.73 |
-| ss_n40C_1v62_rclow | 61.6 / 60.7 | 68.9 / 77.4 | 59.1 | 35.4 | 0.59 |
-| ff_125C_1v98_rchigh | 76.9 / 74.2 | 78.5 / 81.5 | 54.0 | 62.0 | 1.51 |
-| ss_125C_1v62 | 73.6 / 67.3 | 78.4 / 81.2 | 47.7 | 54.7 | not run |
-| tt_125C_1v62 | 71.1 / 66.2 | 75.4 / 80.4 | 47.3 | 54.8 | not run |
-| ff_n40C_1v98 | 68.2 / 67.4 | 71.7 / 75.4 | 59.8 | 36.1 | not run |
+| ss_n40C_1v98 | 66.7 / 71.0 | 77.7 / 83.6 | 60.8 | 41.7 | 1.25 |
+| ff_125C_1v62 | 67.0 / 65.9 | 70.6 / 79.4 | 46.4 | 58.4 | 0.73 |
+| ss_n40C_1v62_rclow | 62.0 / 60.6 | 65.4 / 77.4 | 59.5 | 36.7 | 0.59 |
+| ff_125C_1v98_rchigh | 78.1 / 74.1 | 77.6 / 81.5 | 54.9 | 64.8 | 1.51 |
+| ss_125C_1v62 | 71.4 / 67.2 | 76.1 / 81.2 | 52.1 | 61.6 | 1.31 |
+| tt_125C_1v62 | 69.3 / 66.1 | 73.5 / 80.4 | 50.2 | 58.9 | 1.00 |
+| ss_125C_1v98 | 71.7 / 68.6 | 77.2 / 80.5 | 56.8 | 57.6 | 1.39 |
+| ff_n40C_1v98 | 69.6 / 67.4 | 69.4 / 75.4 | 60.0 | 37.6 | 0.69 |
 
 Every row holds at these crossings. The reset-state margin is lowest at slow transistors and cold
-with low resistors and caps (61.6 and 60.7 deg), where the reset and chopper switches are weakest
-and the nulling resistor lowest; the slowest step (62.0 ns) and start-up (1.51 us) are at fast
-transistors with high resistors and caps, and the lowest DC gain (44.6 dB) at fast, hot and low
-supply.
+with low resistors and caps (62.0 and 60.6 deg), where the reset and chopper switches are weakest
+and the nulling resistor lowest; the slowest step (64.8 ns) and start-up (1.51 us) are at fast
+transistors with high resistors and caps, and the lowest DC gain (46.4 dB) at fast, hot and low
+supply. Start-up also holds at the other four crossings of supply and temperature: 0.65 us at
+ff_n40C_1v62, 0.90 at tt_n40C_1v62, 0.96 at tt_n40C_1v98 and 1.07 at tt_125C_1v98 (0.96, 1.18 and
+0.78 us at the locked corners in the same configuration).
+
+The OTA's output common mode in reset, against VOCM, on its schematic (`signoff sim
+benches/dev/crossings.toml int_margins --corner C --schematic --samples 0`, 2026-12-22; the start-up
+bench rejects more than 100 mV), before and after the fast fixed loads were widened:
+
+| Corner | fast, 4.1 um loads (mV) | fast, 4.4 um loads (mV) | slow (mV) |
+|---|---|---|---|
+| tt | -39 | -1 | -22 |
+| ss_n40C_1v62 | -27 | 6 | -44 |
+| ff_125C_1v98 | -51 | 15 | 24 |
+| ss_n40C_1v98 | -50 | -16 | -51 |
+| ff_125C_1v62 | -29 | 61 | 48 |
+| ss_125C_1v62 | -140 | -51 | -34 |
+| ss_125C_1v98 | -131 | -66 | -34 |
+| ff_n40C_1v62 | 10 | 40 | -7 |
+| ff_n40C_1v98 | -10 | 18 | -12 |
+| tt_n40C_1v62 | -10 | 22 | -25 |
+| tt_n40C_1v98 | -30 | 0 | -31 |
+| tt_125C_1v62 | -94 | -3 | -4 |
+| tt_125C_1v98 | -88 | -27 | -9 |
+
+The DC levels do not depend on the resistor and cap corners (ss_n40C_1v62_rclow and
+ff_125C_1v98_rchigh read as ss_n40C_1v62 and ff_125C_1v98).
 
 ## Switch array
 
